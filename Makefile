@@ -1,0 +1,52 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/flash.toml
+TYP := tt_1v80_27
+
+RTL := rtl/flash_logic_pkg.sv rtl/flash_logic_seeds_pkg.sv rtl/flash_logic_lfsr.sv \
+	rtl/flash_logic_encoder.sv rtl/flash_logic_cal_cell.sv rtl/flash_logic_window.sv \
+	rtl/flash_logic_reset_sync.sv rtl/flash_logic_sync.sv rtl/flash_logic.sv
+VVP := build/logic/flash_logic.vvp
+
+.PHONY: all logic typ corners slice model cal flow datasheet test unit signoff clean
+
+all: logic
+
+# LOGIC FOR NGSPICE
+$(VVP): $(RTL) rtl/flash_logic_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s flash_logic_cosim -o $@ $(RTL) rtl/flash_logic_cosim.sv
+
+logic: $(VVP)
+
+spice/flash_analog.spice: tools/gen_flash_analog.py
+	$(PYTHON) tools/gen_flash_analog.py $@
+
+# WHOLE CONVERTER AT THE TYPICAL CORNER
+typ: $(VVP)
+	$(SIGNOFF) sim $(CONFIG) ramp --corner $(TYP)
+	$(SIGNOFF) sim $(CONFIG) sine --corner $(TYP)
+
+# PROJECT TESTS, THEN SIGN-OFF
+unit: $(VVP)
+	$(PYTHON) tools/gen_flash_analog.py build/flash_analog.check.spice
+	diff -q spice/flash_analog.spice build/flash_analog.check.spice
+	$(PYTHON) tests/tools/test_ramp_analysis.py
+	bash tests/rtl/run_all.sh build/tests/rtl
+
+signoff: $(VVP)
+	cat signoff/pending
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+# NOT BUILT YET
+corners slice model cal flow datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

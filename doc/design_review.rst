@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second set of cases was read
+against it later. Each finding below is a case that fails, with its severity, the fix
+taken (or the reason for none) and the test or run that covers it. "Covered" means
+that the named bench or test runs in CI today; "waits" names the part that is not
+built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - End comparators with one pair on VHP/VHN and the other on the taps see
+       375 mV on each pair at threshold, so both pairs are fully steered and the
+       decision follows tail mismatch.
+     - serious
+     - Pair A compares VHP with R[j], pair B VHN with R[32-j]; lvt input devices.
+     - Covered: ``slice_decide`` and ``slice_trim`` at j = 1, 16 and 31 at every
+       corner. The model's step, sigma and offset by position wait for the model.
+   * - 2
+     - A resistor-fed tail bias moves the trim step about 1.9 times from ss to ff.
+     - serious
+     - ``flash_bias`` makes a tail current that rises at the slow, cold, low-supply
+       corner (1.34 times from ff to ss). The step still falls to 3.9 mV at ss,
+       below the 6 mV limit, and stays pending (see the note on the trim step over
+       corners).
+     - Covered: ``slice_trim`` at every corner; ``bias_startup`` for the
+       self-biased core's start-up and settling.
+   * - 3
+     - Kickback near full scale follows the decisions, not q, and shrinks codes 0
+       and 31.
+     - serious
+     - Both internal nodes of the first latch are pulled to ground once it has
+       decided, and half-width neutralising devices sit on the opposite node.
+     - Covered: the ``ramp`` rows at tt (every corner runs and is printed).
+       Agreement waits for the model.
+   * - 4
+     - A model that samples at the clock edge disagrees with the transistors on
+       5 to 20% of codes of a fast sine.
+     - serious
+     - The model is to carry the clock-to-hold delay, bandwidth, gain and each
+       comparator's systematic offset; the record is fixed at 0.127 fs, 0.97 of
+       full scale, 0.3 rad.
+     - Waits: model and ``agree``.
+   * - 5
+     - One capacitor a step makes the node capacitance alternate between codes,
+       so steps near T = +-8 differ by 1.35 to 1.6 times.
+     - serious
+     - A half unit on each node, switched on at even codes (``TRIMH``), holds the
+       total at nine units.
+     - Covered: ``slice_trim`` takes its minimum and maximum over all 16 steps of
+       each position.
+   * - 6
+     - Q launched on a rising edge had half a period to the slice flop.
+     - moderate
+     - The logic runs on CLKL, the falling edge; Q has a whole period.
+     - Waits: the flow rows with Q, TRIM and DOUT constrained against CLKL. The
+       ramp runs the path in d_cosim, without gate delays.
+   * - 7
+     - The unchop latency was stated one sample short.
+     - moderate
+     - ``CHOP_LATENCY = 3`` in ``rtl/flash_logic_pkg.sv``, shared with the model.
+     - Covered: ``tb_unchop`` (planted offset of known sign) and the ``ramp``
+       rows. ``logic_bench`` waits.
+   * - 8
+     - 50 ohm reference sources shrink the span to 0.84.
+     - moderate
+     - References from at most 0.3% of the ladder; the ladder is 688 ohm and the
+       benches use 2 ohm.
+     - Covered: ``ramp`` rows and ``ladder_taps``. The model's SNDR waits.
+   * - 9
+     - Unmatched wiring on one internal node gives 3 mV of systematic offset.
+     - moderate
+     - Budget of 1 mV at mid-code; ``slice_trim`` prints the mid-code trip points.
+     - Covered on the schematic by ``decide_errors``; the extracted slice waits
+       for the layout.
+   * - 10
+     - Overrange walks comparator 31's trim to a rail.
+     - moderate
+     - R[31] holds while code 31 has lasted more than 64 samples.
+     - Covered: ``tb_overrange``. The overrange-then-sine case of
+       ``logic_bench`` waits.
+   * - 11
+     - The 128-cycle ramp at one thread exceeds the default run limit.
+     - moderate
+     - Benches set minutes; the 8-cycle ramp was timed at tt and ss; the README
+       records each bench's time.
+     - Covered: the README's table of bench times.
+   * - 12
+     - An idle input between two thresholds lets a good comparator's trim walk
+       by random signs while a neighbour toggles on its chopping.
+     - serious
+     - R[j] counts only while codes j-1 and j+1 have both occurred in the current
+       or previous 256-sample frame (code 30 alone for j = 31).
+     - Covered: ``tb_idle``, with one strict check as a listed miss (moves of
+       comparator 16 inside the window's memory). The long idle case of
+       ``logic_bench`` waits.

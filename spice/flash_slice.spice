@@ -1,0 +1,227 @@
+* Comparator slice j: chopper, trimmed first latch, hold latches, second and third
+* latches, SR latch, Q retiming flop and trim drivers. RJ is tap R[j], RK is tap R[32-j].
+.subckt flash_slice VHP VHN RJ RK PHA PHB QIN
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 TH
++ VBN DOUT VDD VSS
+
+* RETIMING FLOP AND CHOPPER
+xflop QIN Q QB PHA PHB VDD VSS flash_slice_flop
+xchop VHP VHN RJ RK Q QB GA1 GA2 GB1 GB2 VDD VSS flash_slice_chop
+
+* FIRST LATCH
+xl1 GA1 GA2 GB1 GB2 PHA VBN O1P O1N X Y DONEX DONEY VDD VSS flash_slice_latch1
+* The buffers keep the hold latch's state-dependent load off the latch outputs and
+* time the late discharge of the losing internal node.
+xb1p O1P DONEX VDD VSS flash_slice_inv
+xb1n O1N DONEY VDD VSS flash_slice_inv
+
+* TRIM CAPACITORS AND DRIVERS
+xtrim T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 TH X Y VDD VSS flash_slice_trim
+
+* FIRST HOLD LATCH, OPEN IN PHASE A
+xh1p DONEY H1P PHA PHB VDD VSS flash_slice_tg
+xh1n DONEX H1N PHA PHB VDD VSS flash_slice_tg
+
+* SECOND LATCH, PHASE B
+xl2 H1P H1N PHB O2P O2N VDD VSS flash_slice_latch
+xb2p O2P B2P VDD VSS flash_slice_inv
+xb2n O2N B2N VDD VSS flash_slice_inv
+
+* SECOND HOLD LATCH, OPEN IN PHASE B
+xh2p B2N H2P PHB PHA VDD VSS flash_slice_tg
+xh2n B2P H2N PHB PHA VDD VSS flash_slice_tg
+
+* THIRD LATCH, PHASE A, AND SR LATCH
+xl3 H2P H2N PHA O3P O3N VDD VSS flash_slice_latch
+xsr O3N O3P SRQ SRQB VDD VSS flash_slice_sr
+xdo1 SRQ DOB VDD VSS flash_slice_inv
+xdo2 DOB DOUT VDD VSS flash_slice_invx2
+xdod SRQB SRQBD VDD VSS flash_slice_inv   ; equal load on both SR outputs
+.ends flash_slice
+
+
+* First latch: two source-coupled pairs with crossed drains, so it decides the sign of
+* (GA1 - GA2) - (GB1 - GB2). Each pair is balanced at its own threshold, and the tail
+* cascodes hold the pair currents equal whatever the pair common modes (0.81 and 1.19 V
+* at the end slices).
+.subckt flash_slice_latch1 GA1 GA2 GB1 GB2 STB VBN OUTP OUTN X Y DONEX DONEY VDD VSS
+
+* INPUT PAIRS
+* W*L of 1.4 um2 holds one pair's offset near 7 mV (pelgrom, lvt), so about 10 mV for two
+xa1 X GA1 SA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2 Y GA2 SA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb1 Y GB1 SB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb2 X GB2 SB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* NEUTRALISATION
+* Half-width devices on the opposite node, drain tied to source, match the input device's
+* drain capacitance once it is in triode, so each gate sees both X and Y fall alike.
+xna1 Y GA1 Y VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna2 X GA2 X VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb1 X GB1 X VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb2 Y GB2 Y VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* TAIL CASCODES AND SWITCHES
+* Same size as the bias replica, so each pair carries the replica current
+xca SA VBN TA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcb SB VBN TB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xta TA STB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; under 20 mV across it at the tail current
+xtb TB STB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* REGENERATION
+xn3 OUTN OUTP X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn4 OUTP OUTN Y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp5 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp6 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PRECHARGE
+xpx X STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpy Y STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpp OUTP STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpn OUTN STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* LATE DISCHARGE
+* Once an output has fallen, the node on the other side is pulled to ground too, so a
+* fully steered pair leaves the same charge on its gates as a balanced one.
+xdx X DONEX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xdy Y DONEY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+.ends flash_slice_latch1
+
+
+* Trim: a unit on X for each A bit, on Y for each B bit, and a half unit on each node for
+* TH. A set bit drives the source and drain low, which turns the channel on and adds Cox.
+* TH is set on even codes, so the total capacitance of X and Y is nine units at every code.
+.subckt flash_slice_trim T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 TH X Y VDD VSS
+
+* DRIVERS
+xd0 T0 S0 VDD VSS flash_slice_inv
+xd1 T1 S1 VDD VSS flash_slice_inv
+xd2 T2 S2 VDD VSS flash_slice_inv
+xd3 T3 S3 VDD VSS flash_slice_inv
+xd4 T4 S4 VDD VSS flash_slice_inv
+xd5 T5 S5 VDD VSS flash_slice_inv
+xd6 T6 S6 VDD VSS flash_slice_inv
+xd7 T7 S7 VDD VSS flash_slice_inv
+xd8 T8 S8 VDD VSS flash_slice_inv
+xd9 T9 S9 VDD VSS flash_slice_inv
+xd10 T10 S10 VDD VSS flash_slice_inv
+xd11 T11 S11 VDD VSS flash_slice_inv
+xd12 T12 S12 VDD VSS flash_slice_inv
+xd13 T13 S13 VDD VSS flash_slice_inv
+xd14 T14 S14 VDD VSS flash_slice_inv
+xd15 T15 S15 VDD VSS flash_slice_inv
+xdh TH SH VDD VSS flash_slice_inv
+
+* UNITS ON X
+* 0.42 x 0.4 um gives about 1.1 fF of channel, one step of about 1/4 LSB
+xc0 S0 X S0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc1 S1 X S1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc2 S2 X S2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc3 S3 X S3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc4 S4 X S4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc5 S5 X S5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc6 S6 X S6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc7 S7 X S7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* UNITS ON Y
+xc8 S8 Y S8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc9 S9 Y S9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc10 S10 Y S10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc11 S11 Y S11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc12 S12 Y S12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc13 S13 Y S13 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc14 S14 Y S14 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc15 S15 Y S15 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* HALF UNITS
+* Half the length keeps the width, and so the edge capacitance, of a full unit
+xchx SH X SH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xchy SH Y SH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+.ends flash_slice_trim
+
+
+* Chopper: Q high swaps VHP with VHN and RJ with RK at the first latch's gates.
+.subckt flash_slice_chop VHP VHN RJ RK Q QB GA1 GA2 GB1 GB2 VDD VSS
+xga1d VHP GA1 QB Q VDD VSS flash_slice_tgc
+xga1s VHN GA1 Q QB VDD VSS flash_slice_tgc
+xga2d RJ GA2 QB Q VDD VSS flash_slice_tgc
+xga2s RK GA2 Q QB VDD VSS flash_slice_tgc
+xgb1d VHN GB1 QB Q VDD VSS flash_slice_tgc
+xgb1s VHP GB1 Q QB VDD VSS flash_slice_tgc
+xgb2d RK GB2 QB Q VDD VSS flash_slice_tgc
+xgb2s RJ GB2 Q QB VDD VSS flash_slice_tgc
+.ends flash_slice_chop
+
+* Chopper switch, on while EN is high. It passes 0.8 to 1.2 V, where the nfet alone is
+* weak at ss, so both devices are lvt.
+.subckt flash_slice_tgc A B EN ENB VDD VSS
+xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends flash_slice_tgc
+
+
+* Second and third latch: the same dynamic latch, rail-to-rail inputs, no trim.
+.subckt flash_slice_latch INP INN STB OUTP OUTN VDD VSS
+xi1 X INP S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2 Y INN S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt S STB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3 OUTN OUTP X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn4 OUTP OUTN Y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp5 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp6 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpx X STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpy Y STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpp OUTP STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpn OUTN STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+.ends flash_slice_latch
+
+
+* SR latch of two NANDs: both inputs high keeps the state, so DOUT never sits at an
+* intermediate level while the third latch precharges.
+.subckt flash_slice_sr SB RB Q QB VDD VSS
+xa Q SB QB VDD VSS flash_slice_nand
+xb QB RB Q VDD VSS flash_slice_nand
+.ends flash_slice_sr
+
+* The nfets are twice the pfets' width, so the NAND trips low and a metastable pair of
+* inputs at mid-supply cannot flip it.
+.subckt flash_slice_nand Y A B VDD VSS
+xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xna Y A M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnb M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends flash_slice_nand
+
+
+* Flop loading D at the rising edge of PHB (the falling clock edge), so the chopper moves
+* at the start of tracking and settles through it.
+.subckt flash_slice_flop D Q QB PHA PHB VDD VSS
+xtm D M1 PHA PHB VDD VSS flash_slice_tg
+xim M1 M2 VDD VSS flash_slice_inv
+xfm M2 M3 VDD VSS flash_slice_inv
+xtmf M3 M1 PHB PHA VDD VSS flash_slice_tg
+xts M2 S1 PHB PHA VDD VSS flash_slice_tg
+xis S1 S2 VDD VSS flash_slice_inv
+xfs S2 S3 VDD VSS flash_slice_inv
+xtsf S3 S1 PHA PHB VDD VSS flash_slice_tg
+xoq S1 Q VDD VSS flash_slice_invx2
+xoqb Q QB VDD VSS flash_slice_invx2
+.ends flash_slice_flop
+
+
+* Transmission gate, on while EN is high.
+.subckt flash_slice_tg A B EN ENB VDD VSS
+xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xp A ENB B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+.ends flash_slice_tg
+
+.subckt flash_slice_inv A Y VDD VSS
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+.ends flash_slice_inv
+
+* Twice the unit inverter, for the chopper gates and the DOUT line
+.subckt flash_slice_invx2 A Y VDD VSS
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.26 ps=3.26
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends flash_slice_invx2
