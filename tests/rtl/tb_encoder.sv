@@ -7,19 +7,8 @@ module tb_encoder;
   import flash_logic_pkg::*;
   `include "tb_util.svh"
 
-  logic clk = 1'b0, clkl, rst_n = 1'b0, cal_en = 1'b0;
-  logic [31:1] dout, q, q_neg_next, d_next = '0;
-  logic [4:0] code;
-  logic [31:1][15:0] trim;
-  logic [31:1] trimh;
-
-  always #2 clk = ~clk;
-  assign clkl = ~clk;
-
-  flash_logic dut (.CLKL(clkl), .RST_N(rst_n), .CAL_EN(cal_en), .DOUT(dout),
-                   .CODE(code), .Q(q), .TRIM(trim), .TRIMH(trimh));
-  tb_dout_driver #(.LAT(CHOP_LATENCY)) drv (.clkl(clkl), .q(q), .d_next(d_next),
-                                            .dout(dout), .q_neg_next(q_neg_next));
+  localparam bit CAL_EN_START = 1'b0;
+  `include "tb_harness_driver.svh"
 
   // Reference, written from the specification independently of the RTL.
   function automatic logic [4:0] ref_code(input logic [31:1] d);

@@ -13,19 +13,7 @@ module tb_reset;
   import flash_logic_seeds_pkg::*;
   `include "tb_util.svh"
 
-  logic clk = 1'b0, clkl, rst_n = 1'b0, cal_en = 1'b1;
-  always #2 clk = ~clk;
-  assign clkl = ~clk;
-  int vin_uv = 0;
-  logic [31:1] dout, q;
-  logic [4:0] code;
-  logic [31:1][15:0] trim;
-  logic [31:1] trimh;
-
-  flash_logic dut (.CLKL(clkl), .RST_N(rst_n), .CAL_EN(cal_en), .DOUT(dout),
-                   .CODE(code), .Q(q), .TRIM(trim), .TRIMH(trimh));
-  tb_slice_model model (.clk(clk), .clkl(clkl), .vin_uv(vin_uv), .q(q), .trim(trim),
-                        .trimh(trimh), .dout(dout));
+  `include "tb_harness_model.svh"
 
   logic [31:1][5:0] r_all;
   for (genvar j = 1; j <= 31; j++) begin : g_peek
