@@ -28,9 +28,9 @@ built yet and stands in ``signoff/pending``.
      - A resistor-fed tail bias moves the trim step about 1.9 times from ss to ff.
      - serious
      - ``flash_bias`` makes a tail current that rises at the slow, cold, low-supply
-       corner (1.34 times from ff to ss). The step still falls to 3.9 mV at ss,
-       below the 6 mV limit, and stays pending (see the note on the trim step over
-       corners).
+       corner (1.75 times from ff to ss). The step still moves about 1.4 times
+       from ss to ff, and stays pending where it leaves 6 to 9 mV (see the note on
+       the trim step over corners).
      - Covered: ``slice_trim`` at every corner; ``bias_startup`` for the
        self-biased core's start-up and settling.
    * - 3
@@ -38,7 +38,7 @@ built yet and stands in ``signoff/pending``.
        and 31.
      - serious
      - Both internal nodes of the first latch are pulled to ground once it has
-       decided, and half-width neutralising devices sit on the opposite node.
+       decided, and quarter-width neutralising devices sit on the opposite node.
      - Covered: the ``ramp`` rows at tt (every corner runs and is printed).
        Agreement waits for the model.
    * - 4

@@ -54,12 +54,13 @@ xb1 Y GB1 SB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 
 xb2 X GB2 SB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NEUTRALISATION
-* Half-width devices on the opposite node, drain tied to source, match the input device's
-* drain capacitance once it is in triode, so each gate sees both X and Y fall alike.
-xna1 Y GA1 Y VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xna2 X GA2 X VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb1 X GB1 X VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb2 Y GB2 Y VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Devices on the opposite node, drain tied to source, give each gate a share of the other
+* node's fall. A quarter of the input width: half width cost a quarter of the trim step
+* at ss, since they load X and Y once they turn on.
+xna1 Y GA1 Y VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna2 X GA2 X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb1 X GB1 X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb2 Y GB2 Y VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAIL CASCODES AND SWITCHES
 * Same size as the bias replica, so each pair carries the replica current
@@ -75,16 +76,21 @@ xp5 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xp6 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PRECHARGE
-xpx X STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xpy Y STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xpp OUTP STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xpn OUTN STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* X and Y must be back at VDD before the next strobe at ss, where 0.6 um left them 0.3 V
+* short, unequal after an unequal decision
+xpx X STB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpy Y STB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpp OUTP STB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpn OUTN STB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LATE DISCHARGE
 * Once an output has fallen, the node on the other side is pulled to ground too, so a
-* fully steered pair leaves the same charge on its gates as a balanced one.
-xdx X DONEX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xdy Y DONEY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* fully steered pair leaves the same charge on its gates as a balanced one. The strobe
+* device stops it fighting the precharge while the outputs recover.
+xdx X DONEX DX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xdy Y DONEY DY VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xsx DX STB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xsy DY STB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends flash_slice_latch1
 
 
@@ -113,30 +119,33 @@ xd15 T15 S15 VDD VSS flash_slice_inv
 xdh TH SH VDD VSS flash_slice_inv
 
 * UNITS ON X
-* 0.42 x 0.4 um gives about 1.1 fF of channel, one step of about 1/4 LSB
-xc0 S0 X S0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xc1 S1 X S1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xc2 S2 X S2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xc3 S3 X S3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xc4 S4 X S4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xc5 S5 X S5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xc6 S6 X S6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xc7 S7 X S7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* About 1.3 fF of channel each, one step of about 1/4 LSB. A unit that switches on the
+* lighter node moves the offset more, so the outer steps came out about 8% larger than
+* the middle ones with equal units. Widths grow from 0.500 to 0.535 um in the order the
+* units switch away from mid-code on their own node; twice that grading overshot.
+xc0 S0 X S0 VSS sky130_fd_pr__nfet_01v8 w=0.500 l=0.4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc1 S1 X S1 VSS sky130_fd_pr__nfet_01v8 w=0.505 l=0.4 ad=0.1464 as=0.1464 pd=1.59 ps=1.59
+xc2 S2 X S2 VSS sky130_fd_pr__nfet_01v8 w=0.510 l=0.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
+xc3 S3 X S3 VSS sky130_fd_pr__nfet_01v8 w=0.515 l=0.4 ad=0.1493 as=0.1493 pd=1.61 ps=1.61
+xc4 S4 X S4 VSS sky130_fd_pr__nfet_01v8 w=0.520 l=0.4 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xc5 S5 X S5 VSS sky130_fd_pr__nfet_01v8 w=0.525 l=0.4 ad=0.1522 as=0.1522 pd=1.63 ps=1.63
+xc6 S6 X S6 VSS sky130_fd_pr__nfet_01v8 w=0.530 l=0.4 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
+xc7 S7 X S7 VSS sky130_fd_pr__nfet_01v8 w=0.535 l=0.4 ad=0.1552 as=0.1552 pd=1.65 ps=1.65
 
 * UNITS ON Y
-xc8 S8 Y S8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xc9 S9 Y S9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xc10 S10 Y S10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xc11 S11 Y S11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xc12 S12 Y S12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xc13 S13 Y S13 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xc14 S14 Y S14 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xc15 S15 Y S15 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xc8 S8 Y S8 VSS sky130_fd_pr__nfet_01v8 w=0.500 l=0.4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc9 S9 Y S9 VSS sky130_fd_pr__nfet_01v8 w=0.505 l=0.4 ad=0.1464 as=0.1464 pd=1.59 ps=1.59
+xc10 S10 Y S10 VSS sky130_fd_pr__nfet_01v8 w=0.510 l=0.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
+xc11 S11 Y S11 VSS sky130_fd_pr__nfet_01v8 w=0.515 l=0.4 ad=0.1493 as=0.1493 pd=1.61 ps=1.61
+xc12 S12 Y S12 VSS sky130_fd_pr__nfet_01v8 w=0.520 l=0.4 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xc13 S13 Y S13 VSS sky130_fd_pr__nfet_01v8 w=0.525 l=0.4 ad=0.1522 as=0.1522 pd=1.63 ps=1.63
+xc14 S14 Y S14 VSS sky130_fd_pr__nfet_01v8 w=0.530 l=0.4 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
+xc15 S15 Y S15 VSS sky130_fd_pr__nfet_01v8 w=0.535 l=0.4 ad=0.1552 as=0.1552 pd=1.65 ps=1.65
 
 * HALF UNITS
-* Half the length keeps the width, and so the edge capacitance, of a full unit
-xchx SH X SH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xchy SH Y SH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* Half the length of a mid-range unit at its width, so the edge capacitance matches
+xchx SH X SH VSS sky130_fd_pr__nfet_01v8 w=0.515 l=0.2 ad=0.149 as=0.149 pd=1.61 ps=1.61
+xchy SH Y SH VSS sky130_fd_pr__nfet_01v8 w=0.515 l=0.2 ad=0.149 as=0.149 pd=1.61 ps=1.61
 .ends flash_slice_trim
 
 
@@ -153,10 +162,11 @@ xgb2s RJ GB2 Q QB VDD VSS flash_slice_tgc
 .ends flash_slice_chop
 
 * Chopper switch, on while EN is high. It passes 0.8 to 1.2 V, where the nfet alone is
-* weak at ss, so both devices are lvt.
+* weak at ss, so both devices are lvt. At 1 um the switches let the input gates move with
+* X and Y during integration, which took a sixth of the trim step at the middle slice.
 .subckt flash_slice_tgc A B EN ENB VDD VSS
-xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends flash_slice_tgc
 
 
