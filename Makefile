@@ -34,6 +34,7 @@ unit: $(VVP)
 	diff -q spice/flash_analog.spice build/flash_analog.check.spice
 	$(PYTHON) tests/tools/test_ramp_analysis.py
 	bash tests/rtl/run_all.sh build/tests/rtl
+	bash tests/rtl/run_cosim_demo.sh build/tests/cosim
 
 signoff: $(VVP)
 	cat signoff/pending

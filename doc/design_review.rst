@@ -28,9 +28,9 @@ built yet and stands in ``signoff/pending``.
      - A resistor-fed tail bias moves the trim step about 1.9 times from ss to ff.
      - serious
      - ``flash_bias`` makes a tail current that rises at the slow, cold, low-supply
-       corner (1.75 times from ff to ss). The step still moves about 1.4 times
-       from ss to ff, and stays pending where it leaves 6 to 9 mV (see the note on
-       the trim step over corners).
+       corner (1.75 times from ff to ss). The steps lie within 6.1 to 8.9 mV at the
+       three corners, but their largest over smallest ratio is 1.46 against the
+       budget of 1.35 (see the note on the trim step over corners).
      - Covered: ``slice_trim`` at every corner; ``bias_startup`` for the
        self-biased core's start-up and settling.
    * - 3

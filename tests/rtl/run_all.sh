@@ -1,13 +1,5 @@
 #!/usr/bin/env bash
-# Runs every flash_logic unit bench (Icarus), the generated-file checks and a
-# compile of the d_cosim wrapper; prints one line per bench and a total
-#   rtl: N passed, M failed
-# and exits non-zero if anything failed.  Everything generated goes to OUTDIR
-# (default: a fresh temporary folder), nothing into the checkout.
-#
-# Usage: bash tests/rtl/run_all.sh [OUTDIR] [BENCH ...]
-#   e.g. bash tests/rtl/run_all.sh /work/runs/logic/rtl tb_encoder tb_idle
-# Benches run one at a time (one simulator process).
+# Usage: bash tests/rtl/run_all.sh [OUTDIR] [BENCH ...]; nothing is written into the checkout.
 set -u
 HERE=$(cd "$(dirname "$0")" && pwd)
 ROOT=$(cd "$HERE/../.." && pwd)

@@ -1,10 +1,4 @@
 #!/usr/bin/env bash
-# Builds the d_cosim design, runs benches/logic_cosim_demo.sp in ngspice and
-# feeds the ramp file it writes to tools/ramp_analysis.py.  Everything goes to
-# OUTDIR (default: a fresh temporary folder):
-#   OUTDIR/root/build/logic/flash_logic.vvp   compiled design
-#   OUTDIR/root/benches/*                     the deck and include, $ROOT -> OUTDIR/root
-#   OUTDIR/demo.log, OUTDIR/demo_ramp.txt     ngspice output
 # Usage: bash tests/rtl/run_cosim_demo.sh [OUTDIR]
 set -eu
 HERE=$(cd "$(dirname "$0")" && pwd)
@@ -27,19 +21,19 @@ cd "$OUT"
 printf 'set num_threads=1\n' > .spiceinit
 ngspice -b "$ROOT/benches/logic_cosim_demo.sp" > demo.log 2>&1 || true
 # Read delay (CODE_LATENCY + 2) * 4 ns = 12 ns; samples 10..91 as in the deck.
-python3 "$REPO/tools/ramp_analysis.py" --period 4e-9 --first-edge 1.025e-9 \
+"${PYTHON:-python3}" "$REPO/tools/ramp_analysis.py" --period 4e-9 --first-edge 1.025e-9 \
   --read-delay 12e-9 --vddd 1.8 --lsb 0.025 --skip 10 --samples 82 demo_ramp.txt \
   > ramp.log 2>&1 || true
 grep -E "^demo\.[a-z0-9_]+ = " demo.log || true
 cat ramp.log
 
 # Checks of the printed figures.
-python3 - demo.log ramp.log <<'PY'
+"${PYTHON:-python3}" - demo.log ramp.log <<'PY'
 import re, sys
 vals = {}
 for path in sys.argv[1:]:
     for line in open(path):
-        m = re.fullmatch(r"((?:demo|ramp)\.\w+) = (\S+)", line.strip())
+        m = re.fullmatch(r"((?:demo\.)?\w+) = (\S+)", line.strip())
         if m:
             try:
                 vals[m.group(1)] = float(m.group(2))
@@ -52,7 +46,7 @@ checks = [
     ("no CODE bit undecided at a read instant", lambda v: v["demo.read_undecided"] == 0),
     ("all 32 codes read", lambda v: v["demo.codes_seen"] == 32),
     ("trims of comparator 16 mid-code after reset", lambda v: v["demo.trim16_midcode"] == 1),
-    ("ramp analysis of the demo: 0 missing codes, 0 error", lambda v: v["ramp.missing_codes"] == 0 and v["ramp.worst_error_lsb"] == 0),
+    ("ramp analysis of the demo: 0 missing codes, 0 error", lambda v: v["missing_codes"] == 0 and v["worst_error_lsb"] == 0),
 ]
 p = f = 0
 for name, fn in checks:

@@ -1,16 +1,4 @@
-// tb_accumulate: accumulate-and-reset and saturation of the trim loop.
-// The bench drives DOUT so that the logic sees chosen clean codes, knows the
-// chopper sign q of every sample, and predicts R and T of the target
-// comparator from the specification (R += q on every sample of code j; at
-// +-N_C: S = +-1, R = 0; T += S within -8..+8).  Every counted sample changes
-// R (by one, or back to 0), so the sequence of R values the RTL takes must
-// equal the predicted sequence; likewise the sequence of T values.
-//   A  random codes 9/10/11, random q             -> R[10] walks, wraps both ways
-//   B  code 10 only when q[10] = +1 (else 9/11)   -> T[10] climbs to +8, holds
-//   C  code 10 only when q[10] = -1               -> T[10] falls to -8, holds
-//   A2 random codes 9/10/11 again
-//   D  random codes 0/1/2                         -> R[1] (window: codes 0 and 2)
-//   E  random codes 30/31                         -> R[31] (window: code 30)
+// Accumulate-and-reset and saturation of the trim loop.
 `timescale 1ns/1ps
 module tb_accumulate;
   import flash_logic_pkg::*;

@@ -1,12 +1,4 @@
-// tb_cal_en: CAL_EN = 0 freezes every trim and accumulator.
-// Slice with random offsets (+-1.5 LSB, fixed seed), busy random input.
-//   1. CAL_EN = 1, 15000 samples: trims and accumulators move.
-//   2. CAL_EN = 0 (after its two-flop synchroniser, 3 edges): 15000 samples
-//      with no change of any R, TRIM or TRIMH, while the count condition
-//      (code j with the window open) keeps coming.
-//   3. CAL_EN = 1 again: accumulators move again.
-//   4. Reset with CAL_EN = 0: 15000 busy samples, every trim stays mid-code
-//      and every R stays 0.
+// CAL_EN low freezes every trim and accumulator.
 `timescale 1ns/1ps
 module tb_cal_en;
   import flash_logic_pkg::*;

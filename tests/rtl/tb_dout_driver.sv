@@ -1,9 +1,4 @@
-// tb_dout_driver: drives DOUT so that the logic, unchopping with the Q it
-// launched CHOP_LATENCY edges before the capture, sees exactly the pattern
-// 'd_next' that the bench sets.  It also reports the q sign of every
-// comparator for that sample (q_neg = Q used, 1 means q = -1).
-// After CLKL edge n the bench sets d_next for the capture at edge n+1; the
-// driver puts d_next ^ Q(n+1-LAT) on DOUT 1 ns after edge n.
+// Drives DOUT so that the logic, unchopping with the Q it launched, sees chosen decisions.
 `timescale 1ns/1ps
 module tb_dout_driver #(
   parameter int LAT = 3

@@ -1,7 +1,4 @@
-// tb_encoder: the encoder of flash_logic over all 32 thermometer codes and
-// every single-bit bubble, seen through the whole block (DOUT capture,
-// unchop, edge detector, Gray OR, Gray to binary, CODE register), and the
-// CODE latency from flash_logic_pkg::CODE_LATENCY.
+// The encoder over all 32 thermometer codes and single bubbles, with its latency.
 `timescale 1ns/1ps
 module tb_encoder;
   import flash_logic_pkg::*;
@@ -24,12 +21,6 @@ module tb_encoder;
     b[4] = g[4];
     for (int i = 3; i >= 0; i--) b[i] = b[i+1] ^ g[i];
     return b;
-  endfunction
-
-  function automatic logic [31:1] therm(input int c);
-    logic [31:1] d;
-    for (int j = 1; j <= 31; j++) d[j] = (j <= c);
-    return d;
   endfunction
 
   // Patterns: 32 clean codes, then code c with bit b flipped for all c, b.

@@ -1,16 +1,4 @@
-// tb_idle: the window rule against idle inputs.
-// Two copies of flash_logic on identical behavioural slices (same offsets,
-// same input): the product (WINDOW_EN = 1) and a control without the window
-// rule (WINDOW_EN = 0).
-//   1. Offsets random within +-1.5 LSB (fixed seed); busy random input for
-//      30000 samples calibrates every comparator (checked: every T within
-//      1.6 steps of -offset/step).
-//   2. Constant input 25 mV above threshold 15 (= threshold 16) for 200,000
-//      samples: comparator 16 toggles with its chopping, the codes alternate
-//      between 15 and 16.
-// Product: no T[j] moves during the 200,000 samples (strict), and none
-// moves, nor any R, once the window's memory of the busy input (at most
-// 511 samples) has passed.  Control: T[15] walks.
+// The window rule against idle inputs, with and without it on identical slices.
 `timescale 1ns/1ps
 module tb_idle;
   import flash_logic_pkg::*;

@@ -1,13 +1,4 @@
-// tb_lfsr: the chopper sequences of flash_logic.
-//  1. One LFSR (comparator 1's seed) returns to its seed after exactly
-//     2^23 - 1 steps and not before (maximal length, far beyond 32768).
-//  2. The 31 seeds are distinct and non-zero.
-//  3. Q[j] of the whole block follows the recurrence from seed j, launched
-//     CHOP_LATENCY bits ahead of the bit used to unchop (checked by a
-//     software LFSR here, 4096 samples).
-//  4. Over 4096 samples: every Q[j] is balanced, all 31 sequences differ,
-//     neighbours are uncorrelated at lags -3..3, and no pair of comparators
-//     correlates (limit 0.08 = 5 sigma of a fair coin over 4096 samples).
+// Period, seeds and neighbour correlation of the chopper sequences.
 `timescale 1ns/1ps
 module tb_lfsr;
   import flash_logic_pkg::*;

@@ -1,9 +1,4 @@
-// tb_overrange: R[31] holds while code 31 has lasted more than 64 samples.
-// The bench drives DOUT so the logic sees chosen codes (tb_dout_driver):
-//   1. random codes 29/30/31 for 2000 samples, ending on code 30
-//   2. code 31 for 5000 samples: R[31] takes exactly the 64 predicted values
-//      of the first 64 samples (R += q each), then holds; T[31] holds too
-//   3. one sample of code 30, then code 31 for 10 samples: R[31] counts all 10
+// R[31] holds while code 31 has lasted more than 64 samples.
 `timescale 1ns/1ps
 module tb_overrange;
   import flash_logic_pkg::*;

@@ -1,12 +1,4 @@
-// tb_reset: reset values, no X, synchronised release, asynchronous assertion.
-//   1. RST_N low from time 0: from the first CLKL edge every output is known,
-//      TRIM = mid-code (A = B = 8'h0F), TRIMH = 1, CODE = 0, Q = bit
-//      CHOP_LATENCY of each seed, and stays so while RST_N is low.
-//   2. Release between edges: Q holds for two edges and shifts on the third.
-//   3. Busy input with offsets for 20000 samples: no X on any output at any edge,
-//      and trims move away from mid-code.
-//   4. RST_N falls between edges: before the next edge every trim is
-//      mid-code, TRIMH = 1, CODE = 0, Q = reset value, every R = 0.
+// Reset values, no unknown outputs, synchronised release and asynchronous assertion.
 `timescale 1ns/1ps
 module tb_reset;
   import flash_logic_pkg::*;

@@ -1,15 +1,4 @@
-// tb_slice_model: behavioural model of the 31 chopped comparators of the
-// flash slice, with the timing of the flash_logic interface:
-//   CLKL edge k-1 : the slice loads Q (launched by the logic at edge k-2)
-//   CLK rise k    : sample x[k] is compared with that chopper state
-//   CLK rise k+1  : the decision of x[k] is put on DOUT
-//   CLKL edge k+1 : the logic captures it
-// Comparator j (threshold vth_j = (j-16) LSB) sees the chopped input
-// q*(vin - vth_j), q = -1 when Q[j] = 1, and decides
-//   DOUT[j] = q*(vin - vth_j) > os_j + T_j*TRIM_STEP_UV + noise
-// i.e. os_j is its offset in the chopped domain and raising T moves the
-// threshold up.  T_j is decoded from TRIM/TRIMH by the specification.
-// Voltages are integers in microvolts; LSB = 25 mV, TRIM_STEP = LSB/4.
+// Behavioural model of the 31 chopped comparators with offsets and trim.
 `timescale 1ns/1ps
 module tb_slice_model #(
   parameter int NOISE_UV = 0,        // rms comparator noise, 0 = none

@@ -1,17 +1,4 @@
-// tb_unchop: unchop latency with planted offsets of known sign.
-// Three copies of flash_logic see the same behavioural slice (tb_slice_model,
-// which chops with the interface timing: Q launched at edge k-2, loaded at
-// k-1, DOUT of x[k] captured at k+1): the product (CHOP_LAT = 3) and two
-// built one edge off (2 and 4).  Offsets in the chopped domain:
-//   comparator 16: +2 LSB   (T target -8, the bottom rail)
-//   comparator  8: +1.1 LSB (T target -4.4)
-//   comparator 24: -0.9 LSB (T target +3.6)
-// Input: uniform random over +-16.8 LSB, 40000 samples, fixed seed.
-// Pass for the product: each planted T moves the right way first, stays
-// within 1.6 steps of its target over the last quarter with a mean within
-// 0.75, the others stay within +-2, and CODE is off by at most 1 LSB over
-// the last 4000 samples (mean |error| < 0.1).  The copies built one edge
-// off must not pass that.
+// Unchop latency with planted offsets of known sign.
 `timescale 1ns/1ps
 module tb_unchop;
   import flash_logic_pkg::*;

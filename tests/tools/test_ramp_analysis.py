@@ -1,19 +1,4 @@
 #!/usr/bin/env python3
-"""Tests of tools/ramp_analysis.py (plain Python, no test framework).
-
-Run:  python3 tests/tools/test_ramp_analysis.py
-Set RAMP_ANALYSIS=/path/to/ramp_analysis.py to test another copy.
-
-Synthetic wrdata files are written to a temporary folder: a slow input ramp,
-a converter transfer chosen per test, and CODE bits that switch 2.5 periods
-plus 210 ps after each sampling edge (as flash_logic does) with 100 ps edges,
-sampled every 10 ps.  The script is run as a program, as the benches run it.
-
-The last test runs the other tests against mutated copies of the script (LSB
-doubled, bit order swapped, input sign flipped, read one sample early or
-late, worst error taken without abs or from the last sample only) and
-requires every mutant to be caught.
-"""
 import os
 import re
 import shutil

@@ -1,8 +1,8 @@
 # Trim step over corners
 
 The trim step must lie between 6 and 9 mV at every corner, and the plan's budget for
-its largest over smallest value, over codes, corners and positions, is 1.35. It is met
-at tt and ff and missed at ss, 1.62 V, -40 C.
+its largest over smallest value, over codes, corners and positions, is 1.35. The first
+slice design missed the limit at ss, 1.62 V, -40 C, with steps down to 3.9 mV.
 
 ## What was found
 
@@ -11,8 +11,6 @@ at tt and ff and missed at ss, 1.62 V, -40 C.
   and 85 C (tt, 30 uA a pair), so the MOS capacitors are not the cause. The step
   depends weakly on the tail current, roughly as its 0.2 power, so a current that
   leans against temperature buys little.
-- The step is set in the integration phase of the first latch, and shrinks at ss
-  where the internal nodes have the least room before regeneration starts.
 
 ## Attempts (slice_trim, schematic)
 
@@ -22,16 +20,24 @@ at tt and ff and missed at ss, 1.62 V, -40 C.
 | 2 | tail bias about 60 uA a pair (for decision time), 0.42 x 0.4 um units | 3.9 to 5.8 mV | 6.3 to 7.6 | 7.3 to 8.0 |
 | 3 | attempt 2 with lvt trim capacitors | 4.0 to 5.4 mV (codes -1 to +1) | 6.0 to 6.9 | 6.8 to 7.0 |
 | 4 | attempt 2 with chopper switches four times wider | 4.4 to 5.0 mV (codes -1 to +1) | 6.2 to 6.5 | not run |
+| 5 | wide chopper switches, quarter-width neutralisation, precharge 1.5 um, tail current 72/58/41 uA at ss/tt/ff, 0.5 um units | 5.9 to 7.2 mV | 7.6 to 8.2 | 8.2 to 9.0 |
+| 6 | attempt 5 with units graded from 0.500 to 0.535 um | 6.1 to 7.2 mV | 7.8 to 8.2 | 8.5 to 8.9 |
 
 Attempt 1 met the step window but the first latch then took 1.7 to 1.9 ns to decide
 +-3 mV, against the 1.4 ns budget, and at ss its decisions came too late for the
-search to read them. Attempt 2 is the design as it stands. At ss the middle slice
-(both pairs at 1.0 V) has the smallest steps, about 4.0 mV, while the end slices are at
-about 5.3 mV; at tt the middle slice has the largest.
+search to read them. Three things moved the steps at ss:
+
+- The 1 um chopper switches let the input gates follow X and Y during integration, and
+  so took a share of the trim step, most at the middle slice where all four gates sit
+  at 1.0 V and the switches are weakest.
+- The half-width neutralising devices load X and Y once they turn on.
+- With equal units the outer steps were about 8% larger than the middle ones, because a
+  unit that switches on the lighter node moves the offset more.
 
 ## Status
 
-trim_step_min and trim_range_pos/neg are unmet at ss_1v62_m40 and stand in
-signoff/pending with their best figures. The next step is to find what shrinks the
-middle slice's step at ss (the two pairs at the same tap, R[16], and the tail
-cascodes' headroom at 1.62 V are the suspects) before the bias is changed again.
+Attempt 6 is the design. The rows are met at all three corners, with about 0.1 mV to
+spare at each end (6.09 mV at ss, 8.91 mV at ff). The largest over the smallest step,
+over codes, corners and positions, is 1.46 against the plan's budget of 1.35: at a
+fixed tail current the step still grows about 1.5 times from ss to ff, and the bias
+takes back only part of that.
