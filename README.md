@@ -32,7 +32,38 @@ ss_1v62_m40 with high res and cap, ff_1v98_85 with low res and cap).
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| ramp: missing codes, 128 samples | 0 | in CI | in CI | in CI | C |
+| ramp: worst code error | 1 LSB | in CI | in CI | in CI | C |
+| ramp: worst code error, 8-cycle ramp | 1 LSB | 0 | 1 | not run | R8 |
+| power (analog, clock, references) | 10 mW at tt | 6.84 (8-cycle ramp) | 5.37 | not run | R8 |
+| decision time, worst of j = 1, 16, 31 at -40 / 85 C | 2.0 ns | 1.01 / 1.33 | 1.00 / 1.26 | 1.03 / 1.43 | S1 |
+| wrong decisions | 0 | 0 | 0 | 0 | S1 |
+| trim step, smallest | 6 mV | 7.78 | 6.09 | 8.47 | S1 |
+| trim step, largest | 9 mV | 8.22 | 7.22 | 8.91 | S1 |
+| trim range above mid-code | 45 mV | 63.3 | 49.4 | 68.6 | S1 |
+| trim range below mid-code | 45 mV | 63.3 | 49.5 | 68.6 | S1 |
+| mid-code trip point, j = 1 / 16 / 31 (budget 1 mV) | | +0.10 / -0.14 / -0.37 | +0.25 / +0.02 / -0.25 | -0.21 / -0.37 / -0.57 | S1 |
+| track-and-hold settling error | 3.125 mV | 0.023 | 0.92 | 0.011 | S1 |
+| ladder recovery after kickback | 1.5 mV | 0.0023 | 0.028 | 0.00005 | S1 |
+| ladder tap error | 0.1 LSB | 0.087 | 0.078 | 0.098 | S1 |
+| bias start-up | 1 us | 0.035 | 0 | 0.072 | S1 |
+| bias settling (ring) | 0.1 mV | 0.00013 | 0.00012 | 0.00013 | S1 |
+
+Runs:
+
+- S1: `signoff run signoff/flash.toml` on 2026-12-20, schematic; every row but the ramp's.
+  The decision time is the latest of the three slices and of the three latch stages; the
+  three slices lie within 0.06 ns of each other at every corner and temperature.
+- R8: `signoff sim signoff/flash.toml ramp --corner NAME` with `ncyc` set to 8 in a copy of
+  the deck, on 2026-12-20, schematic: the 8-cycle timing run (8 samples, 4 LSB apart).
+  ff was not run at 8 cycles.
+- C: the 128-cycle ramp of CI's `signoff run`; its figures are printed by CI and were not
+  yet recorded here when this table was written. An earlier slice (before the present
+  first latch) gave 0 missing codes and a worst error of 0 LSB at tt on the 128-cycle ramp.
+
+The trim steps meet their limits at every corner, but their largest over smallest ratio
+over the corners is 1.46 against the plan's budget of 1.35; it stands in
+`signoff/pending` (see the note on the trim step over corners).
 
 Rows of the model, agreement, logic bench and flow are not built yet; they stand in
 `signoff/pending` with every unmet row.
@@ -61,7 +92,22 @@ The project needs, on the machine or installed by `.ci/run`:
 
 ## Bench times in CI
 
-BENCH_TIMES
+Wall times on an 8-core machine, one thread a run, all corners of a bench in parallel
+(runs S1 and R8 above; CI runs the same commands):
+
+| bench | runs | time of one run | minutes set |
+|---|---|---|---|
+| ramp, 128 cycles | 3 corners | about 125 min (estimated, see below) | 240 |
+| ramp, 8 cycles (timing only) | tt, ss | 27.5 min at each | |
+| slice_trim | 3 corners | 32 min | 60 |
+| slice_decide | 3 corners x 2 temperatures | 2.5 min | 10 |
+| th_settle, ladder_taps, bias_startup | 3 corners each | under 5 s | 10, 10, 5 |
+| project's own tests (`make unit`) | | 10 min | |
+
+Of the 27.5 min of the 8-cycle ramp, 15.6 min is ngspice reading and expanding the
+netlist (the kit's device subcircuits, about 5 GB of memory a run) and 16 min is the
+transient of 82 ns, about 11.7 s a nanosecond. The 128-cycle ramp simulates 562 ns, so
+about 125 min a corner is expected; three corners at once need about 15 GB.
 
 ## Documents
 
