@@ -7,7 +7,8 @@ dropped because it ran slower and failed to converge at ss and ff, the 8-cycle r
 (`rusage all`, tt, 8 cycles) splits it into 15.6 minutes of netlist parsing and
 subcircuit expansion and 16 minutes of transient for 82 ns, 11.7 s a nanosecond. The
 128-cycle ramp simulates 562 ns, so about 125 minutes a corner, past the 120-minute
-time-out; an earlier CI run of the ramp was stopped before it finished.
+time-out. A local run of CI's commands was stopped after 43 minutes of ramp once this
+estimate was made.
 
 Two faster settings were tried on the same 8-cycle deck and dropped: the Gear method
 with a 200 ps largest step and looser absolute tolerances ran 10% slower (1473 rejected
