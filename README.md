@@ -97,7 +97,7 @@ Wall times on an 8-core machine, one thread a run, all corners of a bench in par
 
 | bench | runs | time of one run | minutes set |
 |---|---|---|---|
-| ramp, 128 cycles | 3 corners | about 125 min (estimated, see below) | 240 |
+| ramp, 128 cycles | 3 corners | over 134 min (a local run of `.ci/run` on a clean clone had not finished at 134 min when this was written) | 240 |
 | ramp, 8 cycles (timing only) | tt, ss | 27.5 min at each | |
 | slice_trim | 3 corners | 32 min | 60 |
 | slice_decide | 3 corners x 2 temperatures | 2.5 min | 10 |
@@ -107,7 +107,9 @@ Wall times on an 8-core machine, one thread a run, all corners of a bench in par
 Of the 27.5 min of the 8-cycle ramp, 15.6 min is ngspice reading and expanding the
 netlist (the kit's device subcircuits, about 5 GB of memory a run) and 16 min is the
 transient of 82 ns, about 11.7 s a nanosecond. The 128-cycle ramp simulates 562 ns, so
-about 125 min a corner is expected; three corners at once need about 15 GB.
+about 125 min a corner was expected from that rate; the local run took longer, so the
+later part of the ramp costs more a nanosecond than the 8-cycle run. Three corners at
+once need about 12 to 15 GB.
 
 ## Documents
 

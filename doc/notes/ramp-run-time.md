@@ -16,4 +16,6 @@ time points against 817), and the run with Gear alone was lost to memory when si
 ramps ran at once (each ramp holds about 5 GB).
 
 Fix: the ramp's time-out is 240 minutes and the slice_trim search's 60 (it took 32);
-the README's table of bench times gives the measured and expected times.
+the README's table of bench times gives the measured times. A local run of CI's
+commands on a clean clone had run the three 128-cycle ramps for 134 minutes without
+finishing when this note was written, past the 125-minute estimate.
