@@ -8,9 +8,9 @@
 * CORE
 * I = Vgs(M1)/R1 - (VDD - Vgs(M1))/R2, about 4.9 uA at tt
 xp1 B PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58     ; lvt, since a 1 um pfet_01v8 needs 1.1 V at ss
-xp2 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp2 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58     ; equal to xp1, a 1:1 mirror
 xm1 B A VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58          ; near threshold, so Vgs carries the Vt spread
-xm2 PG B A VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2 PG B A VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58        ; follower from B onto A: holds A at Vgs(M1) and carries the core current into the mirror
 xr1 A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60                                       ; 57 kohm
 xr2 VDD A VSS sky130_fd_pr__res_high_po w=0.35 l=200                                      ; 186 kohm, the supply term
 

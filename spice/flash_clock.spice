@@ -6,6 +6,8 @@
 .subckt flash_clock CLK TRK TRKB PHA PHB CLKL VDD VSS
 
 * INPUT BUFFER
+* Small first stage, so the 50 ohm clock source sees little load; the second feeds two
+* chains
 xi1 CLK N1 VDD VSS flash_clock_inv wn=1 wp=2
 xi2 N1 N2 VDD VSS flash_clock_inv wn=3 wp=6
 
@@ -37,6 +39,8 @@ xc4 C3 C4 VDD VSS flash_clock_inv wn=30 wp=60
 xc5 C4 PHB VDD VSS flash_clock_inv wn=120 wp=240
 
 * LOGIC CLOCK
+* Eleven small stages of delay, so CLKL rises after PHA has fallen, then a taper to
+* the logic's clock input
 xl8 N2 L8 VDD VSS flash_clock_inv wn=1 wp=2
 xl9 L8 L9 VDD VSS flash_clock_inv wn=1 wp=2
 xl10 L9 L10 VDD VSS flash_clock_inv wn=1 wp=2

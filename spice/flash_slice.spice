@@ -67,9 +67,11 @@ xnb2 Y GB2 Y VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 
 xca SA VBN TA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcb SB VBN TB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xta TA STB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; under 20 mV across it at the tail current
-xtb TB STB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtb TB STB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; as xta, for pair B
 
 * REGENERATION
+* Minimum-length 1 um pairs, a quarter of the input width: they add little to OUTP and
+* OUTN beside the buffers' load, so the latch regenerates within the decision budget
 xn3 OUTN OUTP X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn4 OUTP OUTN Y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp5 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -80,13 +82,16 @@ xp6 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * short, unequal after an unequal decision
 xpx X STB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpy Y STB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The outputs need only be back at VDD before the strobe; they carry the hold latch's
+* buffers, not the trim units, so 1 um does
 xpp OUTP STB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpn OUTN STB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LATE DISCHARGE
 * Once an output has fallen, the node on the other side is pulled to ground too, so a
 * fully steered pair leaves the same charge on its gates as a balanced one. The strobe
-* device stops it fighting the precharge while the outputs recover.
+* device stops it fighting the precharge while the outputs recover. Minimum width: the
+* node has already lost the decision, and it only has to reach ground within the phase.
 xdx X DONEX DX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xdy Y DONEY DY VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xsx DX STB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -162,7 +167,7 @@ xgb2s RJ GB2 Q QB VDD VSS flash_slice_tgc
 .ends flash_slice_chop
 
 * Chopper switch, on while EN is high. It passes 0.8 to 1.2 V, where the nfet alone is
-* weak at ss, so both devices are lvt. At 1 um the switches let the input gates move with
+* weak at ss, so both devices are lvt; the lvt pfet's shortest length is 0.35 um. At 1 um the switches let the input gates move with
 * X and Y during integration, which took a sixth of the trim step at the middle slice.
 .subckt flash_slice_tgc A B EN ENB VDD VSS
 xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -170,7 +175,10 @@ xp A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps
 .ends flash_slice_tgc
 
 
-* Second and third latch: the same dynamic latch, rail-to-rail inputs, no trim.
+* Second and third latch: the same dynamic latch, rail-to-rail inputs, no trim. Their
+* inputs are full logic levels, so offset and gain do not matter and 1 um devices with a
+* 2 um tail regenerate in under 0.1 ns; precharge devices are minimum width, since each
+* stage has a whole phase to recover.
 .subckt flash_slice_latch INP INN STB OUTP OUTN VDD VSS
 xi1 X INP S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2 Y INN S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -219,12 +227,14 @@ xoqb Q QB VDD VSS flash_slice_invx2
 .ends flash_slice_flop
 
 
-* Transmission gate, on while EN is high.
+* Transmission gate, on while EN is high. Minimum size: it passes rail-level logic into
+* a single inverter or latch input.
 .subckt flash_slice_tg A B EN ENB VDD VSS
 xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xp A ENB B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends flash_slice_tg
 
+* Unit inverter: minimum nfet, pfet twice as wide for about equal edges.
 .subckt flash_slice_inv A Y VDD VSS
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4

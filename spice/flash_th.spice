@@ -12,6 +12,7 @@ xdpp VHP TRK VHP VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=34.8 as=3
 xchp VHP VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   ; 1.0 pF, settles in 1.5 ns at ss with the comparator load
 
 * NEGATIVE SIDE
+* The same devices as the positive side, for a balanced pedestal
 xnn VHN TRK VINN VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=29 as=29 pd=111.6 ps=121.6
 xpn VHN TRKB VINN VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=58 as=58 pd=223.2 ps=233.2
 xdnn VHN TRKB VHN VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=67 ps=77
