@@ -49,9 +49,16 @@ meas tran ring_v pp v(vbn) from=8u to=10u
 meas tran step_v max v(vbn) from=6u to=8u
 let ring_mv=ring_v*1000
 let overshoot_mv=(step_v-vbnfinal)*1000
-echo "startup_us = $&startup_us"
+* A core stuck at zero current has VBN flat at 0 V, inside its own band from the start,
+* and would read as started at once and free of ringing: below 8 uA of tail current (a
+* fifth of the smallest corner's 41 uA) neither figure is printed, so both rows fail.
+if tail_ua gt 8
+  echo "startup_us = $&startup_us"
+  echo "ring_mv = $&ring_mv"
+else
+  echo "bias_startup: startup_us and ring_mv not printed, the tail carries $&tail_ua uA at 5.9 us"
+end
 echo "vbn_v = $&vbn_v"
 echo "tail_ua = $&tail_ua"
-echo "ring_mv = $&ring_mv"
 echo "overshoot_mv = $&overshoot_mv"
 .endc

@@ -184,7 +184,14 @@ let wrong=wrong+(dout1_4 lt half)+(dout16_4 lt half)+(dout31_4 lt half)
 let wrong=wrong+(dout1_6 lt half)+(dout16_6 lt half)+(dout31_6 lt half)
 let wrong=wrong+(dout1_8 gt half)+(dout16_8 gt half)+(dout31_8 gt half)
 
+* A wrong or late decision has no decision time, and the worst of the others would read
+* low: t_valid_ns is printed only when every decision is right, so that the time row
+* fails with the error row.
 let worst_ns=worst*1e9
-echo "t_valid_ns = $&worst_ns"
+if wrong eq 0
+  echo "t_valid_ns = $&worst_ns"
+else
+  echo "slice_decide: t_valid_ns not printed, $&wrong decisions wrong or late"
+end
 echo "wrong_decisions = $&wrong"
 .endc

@@ -74,6 +74,9 @@ xln vhn 0 sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 .meas tran th_e9 find par('v(vhp)-v(vhn)') at=40.15n
 .meas tran th_e11 find par('v(vhp)-v(vhn)') at=48.15n
 
+* A switch that never opens leaves every held value equal to the one before and reads as
+* settled; the held full-scale swing over the source's shows that the hold follows its input.
+.meas tran swing_ratio param='(th_h3-th_h5)/(th_s3-th_s5)'
 .meas tran settle_error_mv param='1000*max(abs(th_h2-th_h3),abs(th_h4-th_h5))'
 .meas tran settle_part_mv param='1000*max(abs(th_h6-th_h7),abs(th_h10-th_h11))'
 .meas tran ped_pos_fs_mv param='1000*(th_h3-th_s3)'
