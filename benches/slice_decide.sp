@@ -12,25 +12,8 @@ rclk clkin clk 50
 xclk clk trk trkb pha phb clkl vdd 0 flash_clock
 xbias vbn vdd 0 flash_bias
 
-* CLOCK LOADS
-* 28 slices not simulated here and the phase wires, 35 fF a slice and 0.2 fF/um over 640 um
-cpha pha 0 1.11p
-cphb phb 0 1.11p
-* Track-and-hold switch gates
-ctrk trk 0 0.45p
-ctrkb trkb 0 0.53p
-
-* REFERENCES
-* Ideal tap levels through the ladder's own source resistance at each tap
-vr1 r1s 0 0.8125
-vr31 r31s 0 1.1875
-vr16 r16s 0 1.0
-rr1 r1s r1 17
-rr31 r31s r31 42
-rr16 r16s r16 133
-cr1 r1 0 60f
-cr31 r31 0 60f
-cr16 r16 0 60f
+* CLOCK LOADS, REFERENCES AND DOUT LOADS
+.include $ROOT/benches/slice_loads.inc
 
 * INPUTS
 * Offset from each slice's nominal threshold, x[0] to x[9]:
@@ -71,12 +54,6 @@ vlo lo 0 0
 xs1 hp1 hn1 r1 r31 pha phb q hi hi hi hi lo lo lo lo hi hi hi hi lo lo lo lo hi vbn dout1 vdd 0 flash_slice
 xs16 hp16 hn16 r16 r16 pha phb q hi hi hi hi lo lo lo lo hi hi hi hi lo lo lo lo hi vbn dout16 vdd 0 flash_slice
 xs31 hp31 hn31 r31 r1 pha phb q hi hi hi hi lo lo lo lo hi hi hi hi lo lo lo lo hi vbn dout31 vdd 0 flash_slice
-
-* DOUT LOADS
-* Logic input and 200 um of wire
-cd1 dout1 0 45f
-cd16 dout16 0 45f
-cd31 dout31 0 45f
 
 .tran 5p 42n
 

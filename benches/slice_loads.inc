@@ -1,0 +1,26 @@
+* CLOCK LOADS
+* 28 slices not simulated here and the phase wires, 35 fF a slice and 0.2 fF/um over 640 um
+cpha pha 0 1.11p
+cphb phb 0 1.11p
+* Track-and-hold switch gates
+ctrk trk 0 0.45p
+ctrkb trkb 0 0.53p
+
+* REFERENCES
+* Ideal tap levels through the ladder's Thevenin resistance at each tap: 21.5 ohm
+* segments and 2 ohm sources give (2 + 21.5 k)(2 + 21.5 (32 - k)) / 692 ohm at tap k
+vr1 r1s 0 0.8125
+vr31 r31s 0 1.1875
+vr16 r16s 0 1.0
+rr1 r1s r1 22.7
+rr31 r31s r31 22.7
+rr16 r16s r16 173
+cr1 r1 0 60f
+cr31 r31 0 60f
+cr16 r16 0 60f
+
+* DOUT LOADS
+* Logic input and 200 um of wire
+cd1 dout1 0 45f
+cd16 dout16 0 45f
+cd31 dout31 0 45f
