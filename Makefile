@@ -43,7 +43,10 @@ signoff: $(VVP)
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: unit signoff
+# The unit tests and the sign-off share only the logic build, so they run side by side:
+# the unit tests end well before the ramps do, and the verdict stays the last line.
+test: $(VVP)
+	$(MAKE) --no-print-directory -j2 unit signoff
 
 # NOT BUILT YET
 corners slice model cal flow datasheet:

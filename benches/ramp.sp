@@ -167,12 +167,19 @@ xlogic
 + trimh27 trimh28 trimh29 trimh30 trimh31 dvdd 0
 + flash_logic_bridge vddd={vddd}
 
-* The whole converter runs at reltol 3e-3, 1.4 times faster than the default.
-* The analog power moved by 0.06% against the default on a short test record.
-.option reltol=3e-3
+* SOLVER
+* reltol 3e-3 runs 1.4 times faster than the default and moved the analog power by 0.06%
+* on a short test record. KLU solves this matrix (29 000 equations) in half the time of
+* Sparse 1.3, but stalls at ss and -40 C on nodes that only leakage ties down; 1 Tohm to
+* ground on every node cures that and draws at most 2 pA (7 uV in a period on a hold
+* capacitor).
+.option reltol=3e-3 klu rshunt=1e12
 .tran 50p {tstop}
 
 .control
+* ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present,
+* which doubles the time points; the analog part keeps the default.
+set xtrtol=7
 save v(vid) v(code0) v(code1) v(code2) v(code3) v(code4) v(avdd) i(vdd) i(vrefp) i(vrefn)
 run
 

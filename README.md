@@ -32,17 +32,16 @@ ss_1v62_m40 with high res and cap, ff_1v98_85 with low res and cap).
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| ramp: missing codes, 128 samples | 0 | in CI | in CI | in CI | C |
-| ramp: worst code error | 1 LSB | in CI | in CI | in CI | C |
-| ramp: worst code error, 8-cycle ramp | 1 LSB | 0 | 1 | not run | R8 |
-| power (analog, clock, references) | 10 mW at tt | 6.84 (8-cycle ramp) | 5.37 | not run | R8 |
+| ramp: missing codes, 128 samples | 0 | 0 | 0 | 0 | R1 |
+| ramp: worst code error | 1 LSB | 1 | 1 | 1 | R1 |
+| power (analog, clock, references) | 10 mW at tt | 6.90 | 5.43 | 8.91 | R1 |
 | decision time, worst of j = 1, 16, 31 at -40 / 85 C | 2.0 ns | 1.01 / 1.33 | 1.00 / 1.26 | 1.03 / 1.43 | S1 |
 | wrong decisions | 0 | 0 | 0 | 0 | S1 |
-| trim step, smallest | 6 mV | 7.78 | 6.09 | 8.47 | S1 |
-| trim step, largest | 9 mV | 8.22 | 7.22 | 8.91 | S1 |
-| trim range above mid-code | 45 mV | 63.3 | 49.4 | 68.6 | S1 |
-| trim range below mid-code | 45 mV | 63.3 | 49.5 | 68.6 | S1 |
-| mid-code trip point, j = 1 / 16 / 31 (budget 1 mV) | | +0.10 / -0.14 / -0.37 | +0.25 / +0.02 / -0.25 | -0.21 / -0.37 / -0.57 | S1 |
+| trim step, smallest | 6 mV | 7.78 | 6.09 | 8.47 | S1 (tt), L1 |
+| trim step, largest | 9 mV | 8.22 | 7.22 | 8.91 | S1 (tt), L1 |
+| trim range above mid-code | 45 mV | 63.3 | 49.4 | 68.6 | S1 (tt), L1 |
+| trim range below mid-code | 45 mV | 63.3 | 49.5 | 68.6 | S1 (tt), L1 |
+| mid-code trip point, j = 1 / 16 / 31 (budget 1 mV) | | +0.10 / -0.14 / -0.37 | -0.02 / +0.02 / +0.02 | -0.37 / -0.37 / -0.37 | S1 (tt), L1 |
 | track-and-hold settling error | 3.125 mV | 0.023 | 0.92 | 0.011 | S1 |
 | ladder recovery after kickback | 1.5 mV | 0.0023 | 0.028 | 0.00005 | S1 |
 | ladder tap error | 0.1 LSB | 0.087 | 0.078 | 0.098 | S1 |
@@ -54,12 +53,18 @@ Runs:
 - S1: `signoff run signoff/flash.toml` on 2026-12-20, schematic; every row but the ramp's.
   The decision time is the latest of the three slices and of the three latch stages; the
   three slices lie within 0.06 ns of each other at every corner and temperature.
-- R8: `signoff sim signoff/flash.toml ramp --corner NAME` with `ncyc` set to 8 in a copy of
-  the deck, on 2026-12-20, schematic: the 8-cycle timing run (8 samples, 4 LSB apart).
-  ff was not run at 8 cycles.
-- C: the 128-cycle ramp of CI's `signoff run`; its figures are printed by CI and were not
-  yet recorded here when this table was written. An earlier slice (before the present
-  first latch) gave 0 missing codes and a worst error of 0 LSB at tt on the 128-cycle ramp.
+  Its decision times and its tt trim figures were taken with the slice benches' earlier
+  tap resistances (see the note on the stale tap resistance); they have not been rerun
+  with the present ones outside CI.
+- L1: `signoff sim signoff/flash.toml slice_trim --corner NAME` at ss and ff on 2026-12-20,
+  schematic, with the tap resistances of the present ladder.
+- R1: `signoff sim signoff/flash.toml ramp --corner NAME` at the three corners in parallel
+  on 2026-12-20, schematic, the 128-cycle ramp with the solver settings of the note on the
+  ramp's run time. Every error of 1 LSB is a sample near a threshold toward the ends of
+  the range (codes 1 to 8 and 24 to 30 at tt, 1 to 10 and 21 to 30 at ss and ff), 3.1 mV
+  from it at tt and up to 9.4 mV at ss and ff: with the trims at mid-code, the outer
+  thresholds sit that far outward of their ideal places. The cause has not been traced
+  yet; it is within the trim range that calibration works in.
 
 The trim steps meet their limits at every corner, but their largest over smallest ratio
 over the corners is 1.46 against the plan's budget of 1.35; it stands in
@@ -84,7 +89,7 @@ The project needs, on the machine or installed by `.ci/run`:
 | command | what it does |
 |---|---|
 | `make typ` | the whole converter on transistors at the typical corner: 128-cycle ramp and the 100-sample sine |
-| `make test` | the test command: the project's own tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | the test command: the project's own tests and, beside them, `signoff run` on each configuration in `signoff/` |
 | `make logic` | compiles the logic for ngspice's d_cosim (`build/logic/flash_logic.vvp`) |
 | `make corners`, `make slice`, `make model`, `make cal`, `make flow`, `make datasheet` | not built yet; they say so and exit non-zero |
 
@@ -93,23 +98,20 @@ The project needs, on the machine or installed by `.ci/run`:
 ## Bench times in CI
 
 Wall times on an 8-core machine, one thread a run, all corners of a bench in parallel
-(runs S1 and R8 above; CI runs the same commands):
+(runs S1, L1 and R1 above; CI runs the same commands):
 
 | bench | runs | time of one run | minutes set |
 |---|---|---|---|
-| ramp, 128 cycles | 3 corners | over 134 min (a local run of `.ci/run` on a clean clone had not finished at 134 min when this was written) | 240 |
-| ramp, 8 cycles (timing only) | tt, ss | 27.5 min at each | |
+| ramp, 128 cycles | 3 corners | 47.5 min at tt, 46.8 at ss, 49.0 at ff | 100 |
 | slice_trim | 3 corners | 32 min | 60 |
 | slice_decide | 3 corners x 2 temperatures | 2.5 min | 10 |
 | th_settle, ladder_taps, bias_startup | 3 corners each | under 5 s | 10, 10, 5 |
-| project's own tests (`make unit`) | | 10 min | |
+| project's own tests (`make unit`), beside the sign-off | | 13 min | |
 
-Of the 27.5 min of the 8-cycle ramp, 15.6 min is ngspice reading and expanding the
-netlist (the kit's device subcircuits, about 5 GB of memory a run) and 16 min is the
-transient of 82 ns, about 11.7 s a nanosecond. The 128-cycle ramp simulates 562 ns, so
-about 125 min a corner was expected from that rate; the local run took longer, so the
-later part of the ramp costs more a nanosecond than the 8-cycle run. Three corners at
-once need about 12 to 15 GB.
+Each ramp reads and expands its netlist in under a minute and holds about 3.9 GB, because
+the kit's binned models are copied into every device instance; three corners at once need
+about 12 GB. The note on the ramp's run time gives the solver settings that brought the
+ramp from over 150 minutes to under 50.
 
 ## Documents
 

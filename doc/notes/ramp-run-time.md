@@ -1,21 +1,39 @@
-# The 128-cycle ramp outgrew its time-out
+# The 128-cycle ramp outgrew CI
 
-The ramp bench was set to 120 minutes from an 8-cycle timing run of an earlier slice
-(470 s at tt, with the KLU solver). After the first latch was reworked, and with KLU
-dropped because it ran slower and failed to converge at ss and ff, the 8-cycle ramp took
-27.5 minutes at tt and at ss (run R8 of the results table). ngspice's own account
-(`rusage all`, tt, 8 cycles) splits it into 15.6 minutes of netlist parsing and
-subcircuit expansion and 16 minutes of transient for 82 ns, 11.7 s a nanosecond. The
-128-cycle ramp simulates 562 ns, so about 125 minutes a corner, past the 120-minute
-time-out. A local run of CI's commands was stopped after 43 minutes of ramp once this
-estimate was made.
+CI has two hours for the whole of `.ci/run`. With the ramp deck as it was (Sparse 1.3,
+reltol 3e-3), the three 128-cycle ramps ran in parallel for over 150 minutes, and a CI run
+was stopped at its two hours while they were still running. The ramp is 562 ns of the
+whole converter: 31 slices of 160 transistors each, 29 071 equations.
 
-Two faster settings were tried on the same 8-cycle deck and dropped: the Gear method
-with a 200 ps largest step and looser absolute tolerances ran 10% slower (1473 rejected
-time points against 817), and the run with Gear alone was lost to memory when six
-ramps ran at once (each ramp holds about 5 GB).
+We timed the first 30 ns of the tt ramp with variants of the deck (ngspice's
+`rusage all`, 8-core machine, at most four runs at once):
 
-Fix: the ramp's time-out is 240 minutes and the slice_trim search's 60 (it took 32);
-the README's table of bench times gives the measured times. A local run of CI's
-commands on a clean clone had run the three 128-cycle ramps for 134 minutes without
-finishing when this note was written, past the 125-minute estimate.
+| variant | transient time for 30 ns | s/ns |
+|---|---|---|
+| Sparse 1.3 (the deck as it was) | 480 s | 16 |
+| KLU | 210 s | 7.0 |
+| KLU, Gear | 328 s | 10.9 |
+| KLU, device bypass | 198 s | 6.6 |
+| Sparse 1.3, trtol 7 | 307 s | 10.2 |
+| KLU, trtol 7 | 134 s | 4.5 |
+
+Two things were found. ngspice lowers trtol from 7 to 1 for the whole circuit as soon as
+an XSPICE device is present (the log says "Reducing trtol to 1 for xspice 'A' devices");
+the ramp's XSPICE devices are only the bridges and d_cosim, and the control variable
+xtrtol restores the default, which halves the time points (1112 accepted and 243
+rejected in 30 ns, against 745 and 18). And KLU, which the earlier slice had run slower,
+now solves in half the time, but crawls at ss and -40 C: the 8-cycle ramp reached 13 ns
+in 21 minutes, and with trtol 7 the first 12 ns had not passed 1 ns after 7 minutes,
+where Sparse 1.3 took 118 s for them. A 1 Tohm shunt on every node (rshunt) cured it
+(57 s for the same 12 ns). It draws at most 2 pA, 7 uV in a period on a 1 pF hold
+capacitor.
+
+The earlier note put 15.6 minutes of each 8-cycle run into reading the netlist. Alone,
+the ramp reads and expands its netlist in 50 s; the long figure came from six runs at
+once on 24 GB. Each run holds about 3.9 GB, because the kit's binned models are copied
+into every device instance (780 kB each).
+
+Fix: the ramp and sine decks run KLU with rshunt=1e12 and `set xtrtol=7`. The
+128-cycle ramp then took 47.5 min at tt, 46.8 at ss and 49.0 at ff, the three in
+parallel (run R1 of the README's results table), and its time-out is 100 minutes. The unit
+tests now run beside the sign-off instead of before it.
