@@ -15,9 +15,11 @@ vr16 r16s 0 1.0
 rr1 r1s r1 22.7
 rr31 r31s r31 22.7
 rr16 r16s r16 173
-cr1 r1 0 60f
-cr31 r31 0 60f
-cr16 r16 0 60f
+* Tap wires as in the converter's top: tap j runs 20 um to its own slice and on to
+* slice 32 - j, |32 - 2j| pitches of 20 um away, at 0.2 fF/um
+cr1 r1 0 124f
+cr31 r31 0 124f
+cr16 r16 0 4f
 
 * DOUT LOADS
 * Logic input and 200 um of wire

@@ -64,7 +64,9 @@ Runs:
   the range (codes 1 to 8 and 24 to 30 at tt, 1 to 10 and 21 to 30 at ss and ff), 3.1 mV
   from it at tt and up to 9.4 mV at ss and ff: with the trims at mid-code, the outer
   thresholds sit that far outward of their ideal places. The cause has not been traced
-  yet; it is within the trim range that calibration works in.
+  yet, and part of it is the solver's (the note on the ramp's run time shows one such
+  decision turned by the faster settings); it is within the trim range that calibration
+  works in.
 
 The trim steps meet their limits at every corner, but their largest over smallest ratio
 over the corners is 1.46 against the plan's budget of 1.35; it stands in

@@ -37,3 +37,12 @@ Fix: the ramp and sine decks run KLU with rshunt=1e12 and `set xtrtol=7`. The
 128-cycle ramp then took 47.5 min at tt, 46.8 at ss and 49.0 at ff, the three in
 parallel (run R1 of the README's results table), and its time-out is 100 minutes. The unit
 tests now run beside the sign-off instead of before it.
+
+The new settings are not free. On the 8-cycle tt ramp (8 samples, each 3.1 mV above a
+threshold) the settings of the deck as it was give a worst error of 0 and 6.845 mW; the
+new ones give 1 LSB and 6.839 mW. The one sample that differs is the last (303.1 mV),
+read as code 27 in place of 28. So at 1/8 LSB from a threshold the solver settings can
+turn a decision, and the 1-LSB errors of the 128-cycle ramp (run R1) are in part the
+solver's. Which of the three settings does it has not been run yet; the rows hold under
+both.
+
