@@ -15,3 +15,8 @@ than the search's resolution (runs S1 and L1 of the README's results table).
 
 Fix: the loads that both decks share (clock loads, taps, DOUT loads) are one include,
 benches/slice_loads.inc, with the tap resistances worked out from the ladder beside them.
+
+The same decks loaded every tap with 60 fF, a figure with no reason beside it. The taps now
+carry the wire capacitance of the converter's top (124 fF at taps 1 and 31, 4 fF at tap
+16). slice_decide at the three corners and slice_trim at ss gave the same figures to the
+printed digit.
