@@ -1,15 +1,17 @@
-* ramp: the whole converter on a 128-cycle full-scale ramp, logic in d_cosim, CAL_EN low
+* ramp: the whole converter on a 128-cycle full-scale ramp, then five DC levels, logic in d_cosim, CAL_EN low
 
 .include $ROOT/spice/flash_analog.spice
 .include $ROOT/benches/flash_logic_bridge.inc
 
 * RECORD
 * Sample k is taken at the CLK rising edge at 2 ns + 4k ns. Samples 0 to 7 cover the
-* reset; the ramp runs from sample 8 for ncyc samples, then four periods let the last
-* codes out of the logic.
+* reset; the ramp runs from sample 8 for ncyc samples. Then the input steps through
+* five DC levels, three samples each, for the held-input kick below; the codes of the
+* last ramp samples leave the logic meanwhile.
 .param ncyc=128
 .param tramp={34n+ncyc*4n}
-.param tstop={tramp+16n}
+.param tkick={tramp-3n}
+.param tstop={tramp+60n}
 
 * SUPPLIES
 * Supply nodes are not called vdd or vddd: ngspice turned such a node into the
@@ -32,9 +34,13 @@ rrefn refns vrefn 2
 * INPUT
 * Differential ramp from -0.4 V + 1/8 LSB at sample 8 to +0.4 V + 1/8 LSB after ncyc
 * samples, 1.0 V common mode, 50 ohm per side. The 1/8 LSB keeps samples off the
-* thresholds.
+* thresholds. From 1 ns after the last ramp sample, the thresholds of comparators 31,
+* 24, 16, 8 and 1 in turn, each for three samples.
 .param vstart=-0.396875
-vid vid 0 pwl(0 {vstart} 34n {vstart} {tramp} {vstart+0.8} {tstop} {vstart+0.8+0.8*16n/(tramp-34n)})
+.param vkick={vstart+0.8*(tkick-34n)/(tramp-34n)}
+vid vid 0 pwl(0 {vstart} 34n {vstart} {tkick} {vkick} {tkick+0.1n} 0.375 {tkick+12n} 0.375
++ {tkick+12.1n} 0.2 {tkick+24n} 0.2 {tkick+24.1n} 0 {tkick+36n} 0 {tkick+36.1n} -0.2
++ {tkick+48n} -0.2 {tkick+48.1n} -0.375 {tstop} -0.375)
 binp inps 0 v=1+v(vid)/2
 binn inns 0 v=1-v(vid)/2
 rinp inps vinp 50
@@ -176,20 +182,93 @@ xlogic
 .option reltol=3e-3 klu rshunt=1e12
 .tran 50p {tstop}
 
+* The record's length, for the measurements below
+vramplen ramplen 0 {ncyc}
+
 .control
 * ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present,
 * which doubles the time points; the analog part keeps the default.
 set xtrtol=7
 save v(vid) v(code0) v(code1) v(code2) v(code3) v(code4) v(avdd) i(vdd) i(vrefp) i(vrefn)
++ v(xadc.vhp) v(xadc.vhn) v(xadc.pha) v(xadc.r1) v(xadc.r8) v(xadc.r16) v(xadc.r24) v(xadc.r31)
++ v(ramplen)
 run
 
 * POWER
 * Analog supply and the two reference sources over the ramp, logic excluded
 let panalog=-v(avdd)*i(vdd)-1.2*i(vrefp)-0.8*i(vrefn)
-let tend=time[length(time)-1]-16e-9
+let ramp_samples=v(ramplen)[0]
+let tend=34e-9+ramp_samples*4e-9
 meas tran pavg avg panalog from=34n to=$&tend
 let power_mw=pavg*1000
 echo "power_mw = $&power_mw"
+
+* HELD-INPUT KICK
+* For the second and third sample of each DC level: the change of VHP - VHN from the
+* 50% crossing of the strobe (PHA) that decides the sample to 0.3, 0.5 and 1.5 ns
+* later. The comparator at that threshold sees its taps move too; their difference is
+* printed beside it. The logic chops each slice at random, so either chopper state
+* appears among the slices.
+let half=v(avdd)[0]/2
+let held=v(xadc.vhp)-v(xadc.vhn)
+let worst=0
+let worst03=0
+let worst15=0
+let level=0
+while level < 5
+  let j=16
+  let taps=v(xadc.r16)-v(xadc.r16)
+  if level eq 0
+    let j=31
+    let taps=v(xadc.r31)-v(xadc.r1)
+  end
+  if level eq 1
+    let j=24
+    let taps=v(xadc.r24)-v(xadc.r8)
+  end
+  if level eq 3
+    let j=8
+    let taps=v(xadc.r8)-v(xadc.r24)
+  end
+  if level eq 4
+    let j=1
+    let taps=v(xadc.r1)-v(xadc.r31)
+  end
+  let n=1
+  while n < 3
+    let k=8+ramp_samples+3*level+n
+    let edge=k+1
+    meas tran tstrobe when v(xadc.pha)=$&half rise=$&edge
+    let t03=tstrobe+0.3e-9
+    let t05=tstrobe+0.5e-9
+    let t15=tstrobe+1.5e-9
+    meas tran h0 find held at=$&tstrobe
+    meas tran h03 find held at=$&t03
+    meas tran h05 find held at=$&t05
+    meas tran h15 find held at=$&t15
+    meas tran r0 find taps at=$&tstrobe
+    meas tran r05 find taps at=$&t05
+    let k03=(h03-h0)*1000
+    let k05=(h05-h0)*1000
+    let k15=(h15-h0)*1000
+    let tap05=(r05-r0)*1000
+    echo "ramp: kick at x[$&k], threshold of j=$&j: held $&h0 V, change $&k03 / $&k05 / $&k15 mV at 0.3 / 0.5 / 1.5 ns, taps $&tap05 mV at 0.5 ns"
+    if abs(k05) gt worst
+      let worst=abs(k05)
+    end
+    if abs(k03) gt worst03
+      let worst03=abs(k03)
+    end
+    if abs(k15) gt worst15
+      let worst15=abs(k15)
+    end
+    let n=n+1
+  end
+  let level=level+1
+end
+echo "kick_mv = $&worst"
+echo "kick_03_mv = $&worst03"
+echo "kick_15_mv = $&worst15"
 
 * CODES
 set wr_vecnames

@@ -25,6 +25,9 @@ Prints, on standard output:
   samples = N          samples analysed
   missing_codes = N    codes 0..31 never seen at the output
   worst_error_lsb = X  largest |code_k - ideal_k| over every sample
+and with --against OTHER, a second run of the same record read the same way:
+  differing_codes = N          samples whose codes differ between the two
+  largest_code_difference = M  largest |code_k - other_k|
 Exits 1 with a message on standard error for a missing, garbled or short
 file, a missing column, a bit at an intermediate level at a read instant,
 or fewer samples than asked.
@@ -83,6 +86,9 @@ def parse_args(argv):
     p.add_argument("--code-cols", default=None,
                    help="comma-separated names of CODE bits 0..4, LSB first "
                         "(default: columns named code0..code4, any prefix)")
+    p.add_argument("--against", default=None,
+                   help="a second wrdata file of the same record (another run's): also "
+                        "print the samples whose codes differ and the largest difference")
     p.add_argument("file", help="wrdata text file")
     args = p.parse_args(argv)
     if not (args.period > 0 and math.isfinite(args.period)):
@@ -212,12 +218,13 @@ def find_columns(names, data, vid_col, code_cols, path):
     return vid, bits
 
 
-def analyse(args):
-    names, data = read_table(args.file)
-    vid_i, bit_i = find_columns(names, data, args.vid_col, args.code_cols, args.file)
+def decode(args, path):
+    """Sample indices, sampled inputs and output codes of one wrdata file."""
+    names, data = read_table(path)
+    vid_i, bit_i = find_columns(names, data, args.vid_col, args.code_cols, path)
     t = data[:, 0]
     if np.any(np.diff(t) <= 0):
-        raise RampError("%s: time column is not strictly increasing" % args.file)
+        raise RampError("%s: time column is not strictly increasing" % path)
     t0, t1 = t[0], t[-1]
 
     if args.first_edge < t0:
@@ -251,11 +258,16 @@ def analyse(args):
         bad = np.nonzero((v > lo) & (v < hi))[0]
         if bad.size:
             i = bad[0]
-            raise RampError("CODE bit %d at %.4g V (between %.3g and %.3g V) at the "
+            raise RampError("%s: CODE bit %d at %.4g V (between %.3g and %.3g V) at the "
                             "read instant %.6g s of sample %d (%d such reads)"
-                            % (b, v[i], lo, hi, t_r[i], k[i], bad.size))
+                            % (path, b, v[i], lo, hi, t_r[i], k[i], bad.size))
         code |= (v >= hi).astype(int) << b
+    return k, vid, code
 
+
+def analyse(args):
+    k, vid, code = decode(args, args.file)
+    n = len(k)
     ideal = np.floor(vid / args.lsb + FLOOR_EPS).astype(int) + N_CODES // 2
     ideal = np.clip(ideal, 0, N_CODES - 1)
     missing = N_CODES - len(set(code.tolist()))
@@ -263,16 +275,31 @@ def analyse(args):
     return n, missing, worst
 
 
+def compare(args):
+    """Samples whose codes differ between the file and --against, and the largest difference."""
+    k, vid, code = decode(args, args.file)
+    k_other, vid_other, code_other = decode(args, args.against)
+    if np.max(np.abs(vid - vid_other)) > 0.01 * args.lsb:
+        raise RampError("%s and %s were not driven by the same input" % (args.file, args.against))
+    differ = code != code_other
+    return int(np.count_nonzero(differ)), int(np.max(np.abs(code - code_other)))
+
+
 def main(argv=None):
     args = parse_args(sys.argv[1:] if argv is None else argv)
     try:
         n, missing, worst = analyse(args)
+        if args.against:
+            differing, largest = compare(args)
     except RampError as e:
         print("ramp_analysis: error: %s" % e, file=sys.stderr)
         return 1
     print("samples = %d" % n)
     print("missing_codes = %d" % missing)
     print("worst_error_lsb = %d" % worst)
+    if args.against:
+        print("differing_codes = %d" % differing)
+        print("largest_code_difference = %d" % largest)
     return 0
 
 

@@ -193,6 +193,42 @@ def test_samples_option():
     expect(make_file("samples.txt"), missing, 0, 50, "--samples", "50")
 
 
+def test_against_another_run():
+    """Two runs of one record: samples whose codes differ, and by how much, in both orders."""
+    def with_errors(first, second):
+        def f(k, v):
+            c = int(ideal(v))
+            if k == 60:
+                return int(np.clip(c + first, 0, 31))
+            if k == 140:
+                return int(np.clip(c + second, 0, 31))
+            return c
+        return f
+    reference = make_file("against_ref.txt")
+    for name, first, second, largest in [("against_p1_m3.txt", +1, -3, 3),
+                                         ("against_m3_p1.txt", -3, +1, 3),
+                                         ("against_p2_m1.txt", +2, -1, 2)]:
+        rc, out, so, se = run(make_file(name, with_errors(first, second)), "--against", reference)
+        assert rc == 0, se
+        assert (int(out["differing_codes"]), int(out["largest_code_difference"])) == (2, largest), so
+    rc, out, so, se = run(reference, "--against", reference)
+    assert rc == 0 and out["differing_codes"] == "0" and out["largest_code_difference"] == "0", so
+    rc, out, so, se = run(make_file("against_all.txt", lambda k, v: min(ideal(v) + 1, 31)),
+                          "--against", reference)
+    assert rc == 0 and int(out["differing_codes"]) > 150, so
+
+
+def test_against_bad_inputs():
+    """A missing second file, or one driven by another input, fails with nothing printed."""
+    reference = make_file("against_ref2.txt")
+    rc, out, so, se = run(reference, "--against", os.path.join(TMP, "no_such_run.txt"))
+    assert rc != 0 and not out and "cannot read" in se, so + se
+    shifted = make_file("against_shifted.txt", header=None,
+                        bit_override=lambda cols, t: cols.__setitem__("v(vinp)-v(vinn)", cols["v(vinp)-v(vinn)"] + 0.01))
+    rc, out, so, se = run(reference, "--against", shifted)
+    assert rc != 0 and not out and "same input" in se, so + se
+
+
 # --- bad inputs --------------------------------------------------------------
 
 def test_missing_file():
@@ -320,11 +356,14 @@ MUTANTS = [
     ("worst of the first sample", "np.max(np.abs(code - ideal))", "np.abs(code - ideal)[0]"),
     ("missing codes off by one", "missing = N_CODES - len(", "missing = N_CODES - 1 - len("),
     ("intermediate level accepted", "bad = np.nonzero((v > lo) & (v < hi))[0]", "bad = np.nonzero(v != v)[0]"),
+    ("equal codes counted", "differ = code != code_other", "differ = code == code_other"),
+    ("difference without abs", "np.max(np.abs(code - code_other))", "np.max(code - code_other)"),
+    ("other input not checked", "> 0.01 * args.lsb:", "> 1e9:"),
 ]
 
 KNOWN_ANSWER_TESTS = ["test_perfect", "test_one_code_removed", "test_plus_one_offset",
                       "test_minus_two_offset", "test_worst_both_orders", "test_intermediate_level",
-                      "test_two_codes_removed"]
+                      "test_two_codes_removed", "test_against_another_run", "test_against_bad_inputs"]
 
 
 def test_mutants_are_caught():
