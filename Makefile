@@ -8,6 +8,8 @@ RTL := rtl/flash_logic_pkg.sv rtl/flash_logic_seeds_pkg.sv rtl/flash_logic_lfsr.
 	rtl/flash_logic_encoder.sv rtl/flash_logic_cal_cell.sv rtl/flash_logic_window.sv \
 	rtl/flash_logic_reset_sync.sv rtl/flash_logic_sync.sv rtl/flash_logic.sv
 VVP := build/logic/flash_logic.vvp
+SLICE := build/slice/flash_slice.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all logic typ corners slice model cal flow datasheet test unit signoff clean
 
@@ -19,6 +21,17 @@ $(VVP): $(RTL) rtl/flash_logic_cosim.sv
 	iverilog -g2012 -s flash_logic_cosim -o $@ $(RTL) rtl/flash_logic_cosim.sv
 
 logic: $(VVP)
+
+# COMPARATOR SLICE LAYOUT
+# Magic returns 0 even when the script stops on an error, so the GDS must be there afterwards.
+$(SLICE): layout/flash_slice.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/flash_slice.tcl < /dev/null > build/slice.log 2>&1 || (cat build/slice.log; exit 1)
+	test -s $@ || (cat build/slice.log; exit 1)
+
+slice: $(SLICE)
+	$(SIGNOFF) run signoff/flash_slice.toml
 
 spice/flash_analog.spice: tools/gen_flash_analog.py
 	$(PYTHON) tools/gen_flash_analog.py $@
@@ -36,7 +49,7 @@ unit: $(VVP)
 	bash tests/rtl/run_all.sh build/tests/rtl
 	bash tests/rtl/run_cosim_demo.sh build/tests/cosim
 
-signoff: $(VVP)
+signoff: $(VVP) $(SLICE)
 	cat signoff/pending
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -49,7 +62,7 @@ test: $(VVP)
 	$(MAKE) --no-print-directory -j2 unit signoff
 
 # NOT BUILT YET
-corners slice model cal flow datasheet:
+corners model cal flow datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -1,0 +1,889 @@
+# flash_slice drawn with the sky130A device generators and hand-placed wires.
+# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/flash_slice.tcl
+
+# SIZES THAT ARE STILL MOVING
+# Total widths, as in spice/flash_slice.spice; each device is split into fingers of width/fingers.
+set in_w 4;     set in_l 0.35;  set in_f 2     ;# input pairs xa1 xa2 xb1 xb2
+set nt_w 1;     set nt_l 0.35                  ;# neutralisation xna* xnb*
+set ca_w 4;     set ca_l 0.15;  set ca_f 2     ;# tail cascodes xca xcb
+set ta_w 4;     set ta_l 0.15;  set ta_f 2     ;# tail switches xta xtb
+set rn_w 1;     set rn_l 0.15                  ;# regeneration nfets xn3 xn4
+set rp_w 1;     set rp_l 0.15                  ;# regeneration pfets xp5 xp6
+set px_w 1.5;   set px_l 0.15                  ;# precharge of X and Y
+set po_w 1;     set po_l 0.15                  ;# precharge of OUTP and OUTN
+set ld_w 0.42;  set ld_l 0.15                  ;# late discharge xdx xdy xsx xsy
+set trim_w {0.500 0.505 0.510 0.515 0.520 0.525 0.530 0.535}
+set trim_l 0.4
+set half_w 0.515; set half_l 0.2
+set chop_wn 4;  set chop_ln 0.15               ;# chopper switch nfet, lvt
+set chop_wp 4;  set chop_lp 0.35               ;# chopper switch pfet, lvt
+set chop_f 2
+
+# OUTPUT
+set out_dir build/slice
+if {[info exists env(SLICE_OUT)]} {set out_dir $env(SLICE_OUT)}
+file mkdir $out_dir
+
+# ROWS
+# The slice is mirrored about its middle (y = 10 um), which is the latch axis: the X side
+# of the first latch lies in the lower half, the Y side in the upper half. The lower half
+# is drawn below, and the same calls with flip set draw the upper half.
+set pitch 20.0
+set axis 10.0
+set vss_top 0.36        ;# VSS rail on the slice's edge, shared with the next slice
+set vdd_bot 9.64        ;# VDD rail on the axis
+set well_bot 5.7
+set yl1 0.75            ;# tracks below the nfets
+set yl2 1.17
+set ynb 1.8             ;# nfet diffusions start here
+set ypt 8.1             ;# pfet diffusions end here
+set yu1 8.80            ;# tracks above the pfets
+set yu2 9.22
+set flip 0
+
+# PRIMITIVES
+proc u {v} {expr {int(round($v * 200.0))}}
+proc fy {y} {
+    global flip pitch
+    if {$flip} {return [expr {$pitch - $y}]}
+    return $y
+}
+proc rect {layer x1 y1 x2 y2} {
+    set a [fy $y1]
+    set b [fy $y2]
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($a, $b)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($a, $b)}]]
+    paint $layer
+}
+proc hw {layer y x1 x2 {w 0.26}} {
+    set h [expr {$w / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+proc vw {layer x y1 y2 {w 0.26}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+proc mcon {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+proc via12 {x y} {via1 $x $y; via2 $x $y}
+proc tap {kind x1 x2 y} {
+    # A row of substrate or well contacts on li, 0.17 um high, as sky130::subconn_draw draws them.
+    if {$kind eq "p"} {set c psc; set d psd} else {set c nsc; set d nsd}
+    rect $c $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect li [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
+    rect $d [expr {$x1 - 0.12}] [expr {$y - 0.085}] [expr {$x2 + 0.12}] [expr {$y + 0.085}]
+}
+proc vtap {kind x y1 y2} {
+    if {$kind eq "p"} {set c psc; set d psd} else {set c nsc; set d nsd}
+    rect $c [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
+    rect $d [expr {$x - 0.085}] [expr {$y1 - 0.12}] [expr {$x + 0.085}] [expr {$y2 + 0.12}]
+}
+proc pin_label {text layer x y {port 0}} {
+    set yy [fy $y]
+    box values [u $x] [u $yy] [u $x] [u $yy]
+    label $text c $layer
+    if {$port} {port make}
+}
+
+# DEVICES
+# fet places one generator cell with its diffusion's bottom (align b) or top (align t) at y,
+# centred on x, and returns where its contacts and gate pads are, in lower-half coordinates.
+set cells [dict create]
+proc fet {model w l x y align args} {
+    global cells flip
+    set opts [dict merge {nf 1 topc 1 botc 0 viagate 0} $args]
+    set key [list $model $w $l $opts]
+    if {![dict exists $cells $key]} {
+        set name [magic::gencell_makecell sky130::$model w $w l $l guard 0 {*}$opts]
+        load $name
+        if {[string match *nfet* $model]} {set gate nfet; set cont ndc; set diff ndiff} else {set gate pfet; set cont pdc; set diff pdiff}
+        if {[string match *lvt* $model]} {append gate lvt}
+        box values -100000 -100000 100000 100000
+        select clear
+        select area $gate
+        set g [select bbox]
+        # The generator centres the channel, so an odd number of 5 nm steps comes out one
+        # step wide: take that step off the top edge.
+        set excess [expr {[lindex $g 3] - [lindex $g 1] - [u $w]}]
+        if {$excess == 1} {
+            box values -100000 [expr {[lindex $g 3] - 1}] 100000 [lindex $g 3]
+            erase $diff
+            erase $gate
+            box values [lindex $g 0] [expr {[lindex $g 3] - 1}] [lindex $g 2] [lindex $g 3]
+            paint poly
+            set g [lreplace $g 3 3 [expr {[lindex $g 3] - 1}]]
+        } elseif {$excess != 0} {
+            error "$model w=$w: channel drawn [expr {$excess * 0.005}] um off"
+        }
+        select clear
+        box values -100000 -100000 100000 100000
+        select area $cont
+        set c [select bbox]
+        select clear
+        set p {0 0 0 0}
+        catch {select area pc; set p [select bbox]}
+        select clear
+        load flash_slice
+        dict set cells $key [list $name $g $c $p]
+    }
+    lassign [dict get $cells $key] name g c p
+    set ylo [expr {[lindex $g 1] / 200.0}]
+    set yhi [expr {[lindex $g 3] / 200.0}]
+    if {$align eq "b"} {set oy [expr {$y - $ylo}]} else {set oy [expr {$y - $yhi}]}
+    box values 0 0 0 0
+    if {$flip} {
+        getcell $name v child 0 0 parent [u $x] [u [fy $oy]]
+    } else {
+        getcell $name child 0 0 parent [u $x] [u $oy]
+    }
+    set nf [dict get $opts nf]
+    set c0 [expr {$x + ([lindex $c 0] + 17) / 200.0}]
+    set c1 [expr {$x + ([lindex $c 2] - 17) / 200.0}]
+    set step [expr {$nf > 0 ? ($c1 - $c0) / $nf : 0}]
+    set cx {}
+    for {set k 0} {$k <= $nf} {incr k} {lappend cx [expr {$c0 + $k * $step}]}
+    set gx {}
+    for {set k 0} {$k < $nf} {incr k} {lappend gx [expr {$c0 + ($k + 0.5) * $step}]}
+    return [dict create x $x l $l nf $nf cx $cx gx $gx \
+        yb [expr {$oy + $ylo}] yt [expr {$oy + $yhi}] \
+        pt [expr {$oy + ([lindex $p 3] - 17) / 200.0}] pb [expr {$oy + ([lindex $p 1] + 17) / 200.0}]]
+}
+proc cx {d k} {
+    set l [dict get $d cx]
+    if {$k eq "end"} {return [lindex $l end]}
+    return [lindex $l $k]
+}
+proc gx {d k} {lindex [dict get $d gx] $k}
+
+# STRIPS AND PINS
+# Every source or drain is a vertical met1 strip over its contact; gates come out either
+# between the nfets and pfets (a pin strip right of the gate) or on the rail side, on the
+# generator's own met1 pad.
+proc to_vss {d k} {global vss_top; vw m1 [cx $d $k] 0.1 [dict get $d yb] 0.23}
+proc to_vdd {d k} {global axis; vw m1 [cx $d $k] [dict get $d yt] $axis 0.23}
+proc pin_x {d {k 0}} {expr {[gx $d $k] - [dict get $d l] / 2.0 - 0.145 + 0.40}}
+proc npin {d y2 {k 0}} {
+    # nfet gate pad above the channel: li to an mcon right of the gate, met1 up to y2
+    set x [pin_x $d $k]
+    set p [dict get $d pt]
+    rect li [expr {[gx $d $k] - 0.085}] [expr {$p - 0.085}] [expr {$x + 0.085}] [expr {$p + 0.105}]
+    mcon $x [expr {$p + 0.02}]
+    rect m1 [expr {$x - 0.13}] [expr {$p - 0.125}] [expr {$x + 0.13}] $y2
+    return $x
+}
+proc ppin {d y1 {k 0}} {
+    set x [pin_x $d $k]
+    set p [dict get $d pb]
+    rect li [expr {[gx $d $k] - 0.085}] [expr {$p - 0.105}] [expr {$x + 0.085}] [expr {$p + 0.085}]
+    mcon $x [expr {$p - 0.02}]
+    rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$p + 0.125}]
+    return $x
+}
+proc glink {n p {k 0}} {vw li [gx $n $k] [dict get $n pt] [dict get $p pb] 0.17}
+proc dlink {n p k} {
+    # one strip over contact k of both devices, 0.26 wide so that vias land anywhere on it
+    set a [cx $n $k]
+    set b [cx $p $k]
+    set x1 [expr {min($a, $b) - 0.115}]
+    set x2 [expr {max($a, $b) + 0.115}]
+    if {$x2 - $x1 < 0.26} {
+        if {$k == 0} {set x1 [expr {$x2 - 0.26}]} else {set x2 [expr {$x1 + 0.26}]}
+    }
+    rect m1 $x1 [dict get $n yb] $x2 [dict get $p yt]
+    return [expr {($x1 + $x2) / 2.0}]
+}
+proc bridge {d1 k1 d2 k2 y1 y2} {rect m1 [expr {[cx $d1 $k1] - 0.115}] $y1 [expr {[cx $d2 $k2] + 0.115}] $y2}
+proc npad {d y {k 0}} {
+    # nfet gate pad below the channel down to a track at y
+    set x [gx $d $k]
+    vw m1 $x [expr {$y - 0.16}] [dict get $d pb] 0.26
+    via1 $x $y
+}
+proc ppad {d y {k 0}} {
+    set x [gx $d $k]
+    vw m1 $x [dict get $d pt] [expr {$y + 0.16}] 0.26
+    via1 $x $y
+}
+
+# CELLS OF ONE COLUMN
+proc inv {x wn wp} {
+    global ynb ypt
+    set n [fet sky130_fd_pr__nfet_01v8 $wn 0.15 $x $ynb b]
+    set p [fet sky130_fd_pr__pfet_01v8 $wp 0.15 $x $ypt t topc 0 botc 1]
+    to_vss $n 1
+    to_vdd $p 1
+    glink $n $p
+    set y [dlink $n $p 0]
+    set a [npin $n [expr {[dict get $p yb] - 0.14}]]
+    return [dict create n $n p $p a $a y $y]
+}
+proc tg {x nmodel wn ln pmodel wp lp} {
+    global ynb ypt
+    set n [fet $nmodel $wn $ln $x $ynb b topc 0 botc 1 viagate 100]
+    set p [fet $pmodel $wp $lp $x $ypt t topc 1 botc 0 viagate 100]
+    set a [dlink $n $p 0]
+    set b [dlink $n $p 1]
+    return [dict create n $n p $p a $a b $b]
+}
+
+# SETUP
+set out_dir [file normalize $out_dir]
+cd $out_dir
+drc off
+snap internal
+cellname create flash_slice
+load flash_slice
+box values 0 0 0 0
+
+set ycross 4.4          ;# chopper inputs, on the A strips
+set ycross2 4.82
+set yga1 2.4            ;# chopper outputs, on the B strips
+set yga2 3.24
+set cp 1.25             ;# chopper column pitch
+proc both {script} {
+    global flip
+    set flip 0
+    uplevel 1 $script
+    set flip 1
+    uplevel 1 $script
+    set flip 0
+}
+
+# CHOPPER
+# A switch is chop_f columns, each a transmission gate, alternately turned so that the
+# inner strips pair up: A (the chopper input) inside, B (the latch gate) outside.
+proc tgc {x en enb} {
+    global chop_wn chop_ln chop_wp chop_lp chop_f cp ypt ynb
+    set wn [expr {double($chop_wn) / $chop_f}]
+    set wp [expr {double($chop_wp) / $chop_f}]
+    set a {}
+    set b {}
+    set prev {}
+    for {set k 0} {$k < $chop_f} {incr k} {
+        set c [tg [expr {$x + $k * $cp}] sky130_fd_pr__nfet_01v8_lvt $wn $chop_ln sky130_fd_pr__pfet_01v8_lvt $wp $chop_lp]
+        npad [dict get $c n] $en
+        ppad [dict get $c p] $enb
+        if {$k % 2 == 0} {set left b; set right a} else {set left a; set right b}
+        if {$prev ne ""} {
+            rect m1 [expr {$prev - 0.13}] $ynb [expr {[dict get $c a] + 0.13}] $ypt
+            lappend $left [expr {($prev + [dict get $c a]) / 2.0}]
+        } else {
+            lappend $left [dict get $c a]
+        }
+        set prev [dict get $c b]
+        if {$k == $chop_f - 1} {lappend $right $prev}
+    }
+    return [dict create a $a b $b x2 [expr {$x + ($chop_f - 1) * $cp}]]
+}
+
+set x_ga2d 1.0
+set x_ga2s [expr {$x_ga2d + $chop_f * $cp + 1.0}]
+set x_u1 [expr {$x_ga2s - ($cp + 1.0) / 2.0 - 0.35}]
+set x_u2 [expr {$x_u1 + 0.7}]
+set x_q [expr {$x_ga2s + $chop_f * $cp + 0.3}]
+set x_qb [expr {$x_q + 0.7}]
+set x_ga1d [expr {$x_qb + 1.2}]
+set x_v1 [expr {$x_ga1d + $chop_f * $cp + 0.15}]
+set x_v2 [expr {$x_v1 + 0.7}]
+set x_ga1s [expr {$x_v2 + 1.1}]
+both {
+    set ga2d [tgc $x_ga2d $yl2 $yu1]
+    set ga2s [tgc $x_ga2s $yl1 $yu2]
+    set ga1d [tgc $x_ga1d $yl2 $yu1]
+    set ga1s [tgc $x_ga1s $yl1 $yu2]
+    set chop_end [expr {[dict get $ga1s x2] + 0.6}]
+    foreach y [list $yl1 $yl2 $yu1 $yu2] {hw m2 $y [expr {$x_ga2d - 0.2}] [expr {$chop_end - 0.2}]}
+    foreach y [list $yl1 $yu1] {via2 $x_q $y}
+    foreach y [list $yl2 $yu2] {via2 $x_qb $y}
+    foreach x [concat [dict get $ga2d b] [dict get $ga2s b]] {via1 $x $yga2}
+    foreach x [concat [dict get $ga1d b] [dict get $ga1s b]] {via1 $x $yga1}
+    hw m2 $yga1 [lindex [dict get $ga1d b] 0] [lindex [dict get $ga1s b] end]
+}
+vw m3 $x_q $yl1 [expr {$pitch - $yl1}] 0.34
+vw m3 $x_qb $yl2 [expr {$pitch - $yl2}] 0.34
+
+# Chopper inputs. The tracks of the two halves are mirror images and each reaches both
+# vertical lines of its pair, so a net and its partner differ only in which line they use.
+set a_ga2d [lindex [dict get $ga2d a] 0]
+set a_ga2s [lindex [dict get $ga2s a] 0]
+set a_ga1d [lindex [dict get $ga1d a] 0]
+set a_ga1s [lindex [dict get $ga1s a] 0]
+both {
+    hw m2 $ycross 0 $x_u2
+    hw m2 $ycross2 $x_u1 $a_ga2s
+    hw m2 $ycross $a_ga1d $x_v2
+    hw m2 $ycross2 $x_v1 $a_ga1s
+    via1 $a_ga2d $ycross
+    via1 $a_ga2s $ycross2
+    via1 $a_ga1d $ycross
+    via1 $a_ga1s $ycross2
+}
+proc climb {x y1 y2} {
+    global flip
+    set flip 0
+    via2 $x $y1
+    via2 $x $y2
+    vw m3 $x $y1 $y2 0.34
+}
+set top $pitch
+climb $x_u1 $ycross [expr {$top - $ycross2}]
+climb $x_u2 $ycross2 [expr {$top - $ycross}]
+pin_label RJ m2 0.1 $ycross 1
+pin_label RK m2 0.1 [expr {$top - $ycross}] 1
+foreach net {VHP VHN} x_line [list $x_v1 $x_v2] y1 [list $ycross $ycross2] y2 [list $ycross2 $ycross] {
+    via2 $x_line $y1
+    via2 $x_line [expr {$top - $y2}]
+    vw m3 $x_line 0 $pitch 0.34
+    pin_label $net m3 $x_line 0.3 1
+}
+
+# FIRST LATCH
+# Tracks of the lower half: each net keeps its height across the latch.
+set y_sb 1.98
+set y_sa 2.4
+set y_x 2.82
+set y_g 3.24            ;# neutralisation gates, tail middles, DONEX into the latch
+set y_vbn 4.4
+set y_pha 4.82
+set y_outn 5.66
+set y_outp 6.08
+set y_done 7.6          ;# DONEY out to the hold latch
+
+proc vtaps {x} {
+    # one side of the guard ring: substrate taps up to the well, well taps above it
+    global vss_top well_bot axis
+    vtap p $x 0.6 [expr {$well_bot - 0.55}]
+    rect li [expr {$x - 0.085}] 0.21 [expr {$x + 0.085}] 0.6
+    rect psd [expr {$x - 0.085}] 0.21 [expr {$x + 0.085}] 0.6
+    vtap n $x [expr {$well_bot + 0.35}] [expr {$axis - 0.45}]
+    rect li [expr {$x - 0.085}] [expr {$axis - 0.45}] [expr {$x + 0.085}] $axis
+    rect nsd [expr {$x - 0.085}] [expr {$axis - 0.45}] [expr {$x + 0.085}] $axis
+}
+proc dummy {x} {
+    global in_w in_f in_l ynb
+    set d [fet sky130_fd_pr__nfet_01v8_lvt [expr {double($in_w) / $in_f}] $in_l $x $ynb b topc 0 botc 1]
+    to_vss $d 0
+    to_vss $d 1
+    vw li [gx $d 0] 0.18 [dict get $d pb] 0.17
+    return $d
+}
+proc neutral {x} {
+    # drain and source both on X, joined under the channel
+    global nt_w nt_l ynb
+    set d [fet sky130_fd_pr__nfet_01v8_lvt $nt_w $nt_l $x $ynb b]
+    foreach k {0 1} {vw m1 [cx $d $k] 1.42 $ynb 0.23}
+    rect m1 [expr {[cx $d 0] - 0.115}] 1.42 [expr {[cx $d 1] + 0.115}] 1.65
+    return $d
+}
+
+set x_j [expr {$chop_end + 0.3}]
+set x_ring1 [expr {$x_j + 0.6}]
+set x_na [expr {$x_ring1 + 0.9}]
+set x_c1 [expr {$x_na + 0.9}]
+set x_c2 [expr {$x_c1 + 0.7}]
+set x_dl [expr {$x_c2 + 0.9}]
+set in_nf [expr {2 * $in_f}]
+set in_p [expr {$in_l + 0.29}]
+set x_ab [expr {$x_dl + 0.9 + $in_nf * $in_p / 2.0}]
+set x_dr [expr {$x_ab + $in_nf * $in_p / 2.0 + 0.9}]
+set x_c3 [expr {$x_dr + 0.9}]
+set x_c4 [expr {$x_c3 + 0.7}]
+set x_nb [expr {$x_c4 + 0.9}]
+set x_vbn [expr {$x_nb + 0.9}]
+set x_tail [expr {$x_vbn + 0.9}]
+
+both {
+    # input pairs: fingers a b b a a b b a ..., a = xa1 (GA1), b = xb2 (GB2), drains on X
+    set ab [fet sky130_fd_pr__nfet_01v8_lvt [expr {double($in_w) / $in_f}] $in_l $x_ab $ynb b nf $in_nf topc 0 botc 1 viagate 100]
+    dummy $x_dl
+    dummy $x_dr
+    set na [neutral $x_na]
+    set nb [neutral $x_nb]
+    for {set k 0} {$k <= $in_nf} {incr k} {
+        if {$k % 2} {
+            via1 [cx $ab $k] $y_x
+        } elseif {($k / 2) % 2 == 0} {
+            via1 [cx $ab $k] $y_sa
+        } else {
+            via1 [cx $ab $k] $y_sb
+        }
+    }
+    set a_last 0
+    set b_last 0
+    for {set k 0} {$k < $in_nf} {incr k} {
+        if {$k % 4 == 0 || $k % 4 == 3} {
+            npad $ab $yl1 $k
+        } else {
+            npad $ab $yl2 $k
+            set b_last [gx $ab $k]
+        }
+    }
+    via1 [cx $na 0] $y_x
+    via1 [cx $nb 0] $y_x
+    set pin_na [npin $na 4.0]
+    set pin_nb [npin $nb 4.0]
+    via1 $pin_na $y_g
+    via1 $pin_nb $y_g
+
+    # GA1 from the chopper down to its track under the pairs
+    vw m1 $x_j [expr {$yl1 - 0.16}] [expr {$yga1 + 0.16}] 0.26
+    via1 $x_j $yl1
+    via1 $x_j $yga1
+    hw m2 $yga1 [lindex [dict get $ga1d b] 0] $x_j
+    set sb {}
+    for {set k 2} {$k <= $in_nf} {incr k 4} {lappend sb [cx $ab $k]}
+    vtaps $x_ring1
+}
+
+# TAILS
+# Cascodes then switches, one column a finger, turned so that neighbouring strips of one
+# net sit side by side and are joined.
+both {
+    set cols {}
+    set x $x_tail
+    for {set k 0} {$k < $ca_f} {incr k} {
+        if {$k % 2} {set lr {TA SA}} else {set lr {SA TA}}
+        lappend cols [list $x ca [expr {double($ca_w) / $ca_f}] $ca_l {*}$lr]
+        set x [expr {$x + 1.0}]
+    }
+    for {set k 0} {$k < $ta_f} {incr k} {
+        if {$k % 2} {set lr {VSS TA}} else {set lr {TA VSS}}
+        lappend cols [list $x ta [expr {double($ta_w) / $ta_f}] $ta_l {*}$lr]
+        set x [expr {$x + 1.0}]
+    }
+    set prev {}
+    set vbn_pins {}
+    set pha_pins {}
+    set sa_last 0
+    set ta_first {}
+    foreach c $cols {
+        lassign $c x kind w l left right
+        if {$kind eq "ca"} {
+            set d [fet sky130_fd_pr__nfet_01v8_lvt $w $l $x $ynb b]
+        } else {
+            set d [fet sky130_fd_pr__nfet_01v8 $w $l $x $ynb b]
+        }
+        foreach k {0 1} net [list $left $right] {
+            switch $net {
+                SA {via1 [cx $d $k] $y_sa; set sa_last [cx $d $k]}
+                TA {via1 [cx $d $k] $y_g; if {$ta_first eq ""} {set ta_first [cx $d $k]}; set ta_last [cx $d $k]}
+                VSS {to_vss $d $k}
+            }
+        }
+        if {$prev ne "" && [lindex $prev 1] eq $left} {
+            rect m1 [expr {[lindex $prev 0] - 0.115}] $ynb [expr {[cx $d 0] + 0.115}] [dict get $d yt]
+        }
+        set prev [list [cx $d 1] $right]
+        set p [npin $d [expr {$y_pha + 0.2}]]
+        if {$kind eq "ca"} {lappend vbn_pins $p} else {lappend pha_pins $p}
+    }
+    set tail_end [expr {$x + 1.0}]
+    hw m2 $y_sa [cx $ab 0] $sa_last
+    hw m2 $y_g $ta_first $ta_last
+    hw m2 $y_vbn $x_vbn [lindex $vbn_pins end]
+    foreach p $vbn_pins {via1 $p $y_vbn}
+    via2 $x_vbn $y_vbn
+    foreach p $pha_pins {via1 $p $y_pha}
+}
+
+# REGENERATION, PRECHARGE AND LATE DISCHARGE
+# Column A: xn3 and xp5, gates on OUTP. Column B: xdx under xpx, both on X. Column C: xsx
+# under xpn, both on the strobe. Column D, outside the ring: the buffer from OUTN to DONEY.
+set x_c7 [expr {$tail_end + 0.4}]
+set x_c8 [expr {$x_c7 + 0.7}]
+set x_la [expr {$x_c8 + 0.9}]
+set x_lb [expr {$x_la + 1.0}]
+set x_lc [expr {$x_lb + 1.0}]
+set x_ring2 [expr {$x_lc + 0.9}]
+set x_c9 [expr {$x_ring2 + 0.7}]
+set x_c10 [expr {$x_c9 + 0.7}]
+set x_ld [expr {$x_c10 + 0.9}]
+both {
+    set n3 [fet sky130_fd_pr__nfet_01v8 $rn_w $rn_l $x_la $ynb b]
+    set p5 [fet sky130_fd_pr__pfet_01v8 $rp_w $rp_l $x_la $ypt t topc 0 botc 1]
+    glink $n3 $p5
+    set outn [dlink $n3 $p5 0]
+    to_vdd $p5 1
+    set pin_a [npin $n3 [expr {[dict get $p5 yb] - 0.14}]]
+
+    set dx [fet sky130_fd_pr__nfet_01v8 $ld_w $ld_l $x_lb $ynb b]
+    set px [fet sky130_fd_pr__pfet_01v8 $px_w $px_l $x_lb $ypt t topc 0 botc 1]
+    set xb [dlink $dx $px 0]
+    to_vdd $px 1
+    set pin_b [npin $dx 4.0]
+    ppin $px 4.14
+    bridge $n3 1 $dx 0 $ynb [expr {$ynb + min($rn_w, $ld_w)}]
+
+    set sx [fet sky130_fd_pr__nfet_01v8 $ld_w $ld_l $x_lc $ynb b]
+    set pn [fet sky130_fd_pr__pfet_01v8 $po_w $po_l $x_lc $ypt t topc 0 botc 1]
+    glink $sx $pn
+    to_vss $sx 1
+    to_vdd $pn 1
+    set pin_c [npin $sx [expr {[dict get $pn yb] - 0.14}]]
+    bridge $dx 1 $sx 0 $ynb [expr {$ynb + $ld_w}]
+    vw m1 [expr {[cx $pn 0] - 0.015}] [expr {$y_outn - 0.3}] [dict get $pn yt] 0.26
+
+    set bd [inv $x_ld 0.42 0.84]
+
+    via1 $xb $y_x
+    foreach p [list $pin_b $pin_c] {via1 $p $y_pha}
+    foreach x [list $outn [expr {[cx $pn 0] - 0.015}] [dict get $bd a]] {via1 $x $y_outn}
+    via1 $pin_a $y_outp
+    via1 $pin_b $y_g
+    via1 [dict get $bd y] $y_done
+    vtaps $x_ring2
+}
+
+# CROSSINGS OF THE AXIS
+# A net that reaches both halves has a partner that is its mirror image. Their tracks are
+# mirror images too, each long enough to reach both climbs; only the climbs, side by side
+# in a gap with nothing else under them, tell the partners apart.
+set b_first [lindex [dict get $ga2d b] 0]
+set x_sa [expr {$x_ab - 0.35}]
+set x_sb [expr {$x_ab + 0.35}]
+both {
+    hw m2 $yga2 $b_first $x_c2
+    hw m2 $yl2 $x_c1 $b_last
+    hw m2 $yl1 [expr {$x_j - 0.1}] $x_c4
+    hw m2 $y_g $x_c3 $pin_nb
+    hw m2 $y_sb [expr {min([lindex $sb 0], $x_sa)}] [expr {max([lindex $sb end], $x_sb)}]
+    hw m2 $y_outn $x_c7 [dict get $bd a]
+    hw m2 $y_outp $x_c7 $pin_a
+    hw m2 $y_g $pin_b $x_c10
+}
+climb $x_c1 $yga2 [expr {$top - $yl2}]
+climb $x_c2 $yl2 [expr {$top - $yga2}]
+climb $x_c3 $yl1 [expr {$top - $y_g}]
+climb $x_c4 $y_g [expr {$top - $yl1}]
+climb $x_sa $y_sa [expr {$top - $y_sb}]
+climb $x_sb $y_sb [expr {$top - $y_sa}]
+climb $x_c7 $y_outn [expr {$top - $y_outp}]
+climb $x_c8 $y_outp [expr {$top - $y_outn}]
+climb $x_c9 $y_done [expr {$top - $y_g}]
+climb $x_c10 $y_g [expr {$top - $y_done}]
+
+# TRIM
+# Unit k of each half: the capacitor, gate on X, then its driver; the drive line is the
+# short met1 strap between them. The half unit ends the row, and SH climbs beside it.
+set trim_pitch 2.3
+set x_trim [expr {$x_ld + 1.4}]
+both {
+    set x $x_trim
+    set cap_pins {}
+    for {set k 0} {$k < [llength $trim_w]} {incr k} {
+        set w [lindex $trim_w $k]
+        set c [fet sky130_fd_pr__nfet_01v8 $w $trim_l $x $ynb b]
+        foreach j {0 1} {vw m1 [cx $c $j] 1.42 $ynb 0.23}
+        rect m1 [expr {[cx $c 0] - 0.115}] 1.42 [expr {[cx $c 1] + 0.115}] 1.65
+        lappend cap_pins [npin $c 3.4]
+        set d [inv [expr {$x + 1.15}] 0.42 0.84]
+        rect m1 [expr {[cx $c 1] - 0.115}] $ynb [dict get $d y] [expr {$ynb + min($w, 0.42)}]
+        lappend drv_pins [dict get $d a]
+        set x [expr {$x + $trim_pitch}]
+    }
+    set h [fet sky130_fd_pr__nfet_01v8 $half_w $half_l $x $ynb b]
+    foreach j {0 1} {vw m1 [cx $h $j] 1.42 $ynb 0.23}
+    rect m1 [expr {[cx $h 0] - 0.115}] 1.42 [expr {[cx $h 1] + 0.115}] 1.65
+    lappend cap_pins [npin $h 3.4]
+    foreach p $cap_pins {via1 $p $y_x}
+    hw m2 $y_x [cx $na 0] [lindex $cap_pins end]
+    set x_sh [expr {$x + 1.0}]
+    via1 [cx $h 1] $y_sb
+    hw m2 $y_sb [cx $h 1] $x_sh
+    set trim_end [expr {$x_sh + 0.6}]
+}
+climb $x_sh $y_sb [expr {$top - $y_sb}]
+vw m3 $x_vbn 0 $pitch 0.34
+pin_label VBN m3 $x_vbn 0.3 1
+
+# LOGIC CELLS
+proc dtg {x en enb} {
+    set c [tg $x sky130_fd_pr__nfet_01v8 0.42 0.15 sky130_fd_pr__pfet_01v8 0.42 0.15]
+    npad [dict get $c n] $en
+    ppad [dict get $c p] $enb
+    return $c
+}
+proc latch {x} {
+    # Columns: xn3/xp5, xi1/xpx, xt/xpn, xi2/xpy, xn4/xp6, xpp. Tracks: Y 2.0, S 2.4,
+    # OUTN 5.24, OUTP 5.66, strobe 6.5; inputs on their pins between 2.95 and 4.6.
+    global ynb ypt
+    set n3 [fet sky130_fd_pr__nfet_01v8 1 0.15 $x $ynb b]
+    set p5 [fet sky130_fd_pr__pfet_01v8 1 0.15 $x $ypt t topc 0 botc 1]
+    glink $n3 $p5
+    set outn [dlink $n3 $p5 0]
+    to_vdd $p5 1
+    set g1 [npin $n3 [expr {[dict get $p5 yb] - 0.14}]]
+
+    set x2 [expr {$x + 1.0}]
+    set i1 [fet sky130_fd_pr__nfet_01v8 1 0.15 $x2 $ynb b]
+    set px [fet sky130_fd_pr__pfet_01v8 0.42 0.15 $x2 $ypt t topc 0 botc 1]
+    dlink $i1 $px 0
+    to_vdd $px 1
+    set inp [npin $i1 4.6]
+    set s2 [ppin $px 4.74]
+    bridge $n3 1 $i1 0 $ynb [expr {$ynb + 1}]
+
+    set x3 [expr {$x + 2.0}]
+    set t [fet sky130_fd_pr__nfet_01v8 2 0.15 $x3 $ynb b]
+    set pn [fet sky130_fd_pr__pfet_01v8 0.42 0.15 $x3 $ypt t topc 0 botc 1]
+    glink $t $pn
+    to_vss $t 1
+    to_vdd $pn 1
+    set s3 [npin $t [expr {[dict get $pn yb] - 0.14}]]
+    bridge $i1 1 $t 0 $ynb [expr {$ynb + 1}]
+    set on3 [expr {[cx $pn 0] - 0.015}]
+    vw m1 $on3 5.0 [dict get $pn yt] 0.26
+
+    set x4 [expr {$x + 3.0}]
+    set i2 [fet sky130_fd_pr__nfet_01v8 1 0.15 $x4 $ynb b]
+    set py [fet sky130_fd_pr__pfet_01v8 0.42 0.15 $x4 $ypt t topc 0 botc 1]
+    set yst [dlink $i2 $py 0]
+    to_vdd $py 1
+    set inn [npin $i2 4.6]
+    set s4 [ppin $py 4.74]
+
+    set x5 [expr {$x + 4.0}]
+    set n4 [fet sky130_fd_pr__nfet_01v8 1 0.15 $x5 $ynb b]
+    set p6 [fet sky130_fd_pr__pfet_01v8 1 0.15 $x5 $ypt t topc 0 botc 1]
+    glink $n4 $p6
+    set outp [dlink $n4 $p6 0]
+    to_vdd $p6 1
+    set g5 [npin $n4 [expr {[dict get $p6 yb] - 0.14}]]
+
+    set x6 [expr {$x + 5.0}]
+    set pp [fet sky130_fd_pr__pfet_01v8 0.42 0.15 $x6 $ypt t topc 0 botc 1]
+    to_vdd $pp 1
+    set s6 [ppin $pp 4.74]
+    set op6 [expr {[cx $pp 0] - 0.015}]
+    vw m1 $op6 5.4 [dict get $pp yt] 0.26
+
+    foreach x [list [cx $i1 1] [cx $i2 1]] {via1 $x 2.4}
+    hw m2 2.4 [cx $i1 1] [cx $i2 1]
+    foreach x [list $yst [cx $n4 1]] {via1 $x 2.0}
+    hw m2 2.0 $yst [cx $n4 1]
+    foreach x [list $outn $on3 $g5] {via1 $x 5.24}
+    hw m2 5.24 $outn $g5
+    foreach x [list $g1 $outp $op6] {via1 $x 5.66}
+    hw m2 5.66 $g1 $op6
+    foreach x [list $s2 $s3 $s4 $s6] {via1 $x 6.5}
+    hw m2 6.5 $s2 $s6
+    return [dict create inp $inp inn $inn outn $outn outp $outp op6 $op6 g5 $g5 stb $s2 stb2 $s6]
+}
+proc nand2 {x} {
+    # Columns: the A input's pair with the output strip, then the B input's pair; the
+    # output reaches the second pfet on its strip extended to 5.0.
+    global ynb ypt
+    set na [fet sky130_fd_pr__nfet_01v8 0.84 0.15 $x $ynb b]
+    set pa [fet sky130_fd_pr__pfet_01v8 0.42 0.15 $x $ypt t topc 0 botc 1]
+    glink $na $pa
+    set y [dlink $na $pa 0]
+    to_vdd $pa 1
+    set ga [npin $na [expr {[dict get $pa yb] - 0.14}]]
+    set x2 [expr {$x + 1.0}]
+    set nb [fet sky130_fd_pr__nfet_01v8 0.84 0.15 $x2 $ynb b]
+    set pb [fet sky130_fd_pr__pfet_01v8 0.42 0.15 $x2 $ypt t topc 0 botc 1]
+    glink $nb $pb
+    to_vss $nb 1
+    to_vdd $pb 1
+    set gb [npin $nb [expr {[dict get $pb yb] - 0.14}]]
+    bridge $na 1 $nb 0 $ynb [expr {$ynb + 0.84}]
+    set ye [expr {[cx $pb 0] - 0.015}]
+    vw m1 $ye 5.0 [dict get $pb yt] 0.26
+    return [dict create y $y ye $ye a $ga b $gb]
+}
+
+# HOLD LATCHES, SECOND AND THIRD LATCHES, SR LATCH AND CHOPPER FLOP
+# The chain runs in the lower half; the second hold switch, the flop, the TH driver and
+# the SR latch run in the upper half. Phase tracks: PHA under the nfets and over the pfets
+# nearest the devices, PHB outside them.
+set x_dig [expr {$trim_end + 0.3}]
+set x_phb [expr {$x_dig + 0.2}]
+set x_phal [expr {$x_phb + 0.7}]
+set x_h [expr {$x_phal + 1.0}]
+set x_l2 [expr {$x_h + 1.0}]
+set x_l3 [expr {$x_l2 + 10.0}]
+set x_cr1 [expr {$x_l2 - 0.5}]
+set x_cr2 [expr {$x_l3 + 0.65}]
+set x_stb3 [expr {$x_l3 + 1.65}]
+set x_cr3 [expr {$x_l3 + 2.65}]
+set x_end [expr {$x_l3 + 9.4}]
+
+both {
+    foreach y [list $yl1 $yl2 $yu1 $yu2] {hw m2 $y [expr {$x_phb - 0.2}] [expr {$x_l3 + 7.2}]}
+    foreach y [list $yl1 $yu1 $y_pha] {via2 $x_phal $y}
+    foreach y [list $yl2 $yu2] {via2 $x_phb $y}
+    hw m2 $y_pha [lindex $pha_pins 0] $x_phal
+    set h1 [dtg $x_h $yl1 $yu2]
+    via1 [dict get $h1 a] $y_done
+}
+foreach x [list $x_phb $x_phal] net {PHB PHA} {
+    vw m3 $x 0 $pitch 0.34
+    pin_label $net m3 $x 0.3 1
+}
+both {hw m2 $y_done $x_c9 [dict get $h1 a]}
+
+# lower half: second latch and its buffers, second hold switches, third latch
+set flip 0
+via1 [dict get $h1 b] 3.24
+set l2 [latch $x_l2]
+via1 [dict get $l2 inp] 3.24
+hw m2 3.24 [dict get $h1 b] [dict get $l2 inp]
+via1 [dict get $l2 inn] 3.66
+hw m2 3.66 $x_cr1 [dict get $l2 inn]
+via2 $x_cr1 3.66
+via2 $x_phb 6.5
+hw m2 6.5 $x_phb [dict get $l2 stb]
+set b2p [inv [expr {$x_l2 + 6.0}] 0.42 0.84]
+set b2n [inv [expr {$x_l2 + 7.0}] 0.42 0.84]
+via1 [dict get $b2p a] 5.66
+hw m2 5.66 [dict get $l2 op6] [dict get $b2p a]
+via1 [dict get $b2n a] 5.24
+hw m2 5.24 [dict get $l2 g5] [dict get $b2n a]
+set h2p [dtg [expr {$x_l2 + 8.0}] $yl2 $yu1]
+set h2n [dtg [expr {$x_l2 + 9.0}] $yl2 $yu1]
+via1 [dict get $b2n y] 2.4
+via1 [dict get $h2p a] 2.4
+hw m2 2.4 [dict get $b2n y] [dict get $h2p a]
+via1 [dict get $b2p y] 2.0
+via1 [dict get $h2n a] 2.0
+hw m2 2.0 [dict get $b2p y] [dict get $h2n a]
+set l3 [latch $x_l3]
+via1 [dict get $h2p b] 3.24
+via1 [dict get $l3 inp] 3.24
+hw m2 3.24 [dict get $h2p b] [dict get $l3 inp]
+via1 [dict get $h2n b] 3.66
+via1 [dict get $l3 inn] 3.66
+hw m2 3.66 [dict get $h2n b] [dict get $l3 inn]
+via2 $x_stb3 6.5
+via2 $x_stb3 $yu1
+vw m3 $x_stb3 6.5 $yu1 0.34
+via2 $x_cr2 5.24
+via2 $x_cr3 5.66
+pin_label O1N m1 $outn 5.0
+pin_label H1P m1 [dict get $h1 b] 5.0
+pin_label O2N m1 [dict get $l2 outn] 5.0
+pin_label O2P m1 [dict get $l2 outp] 5.0
+pin_label O3N m1 [dict get $l3 outn] 5.0
+pin_label O3P m1 [dict get $l3 outp] 5.0
+
+# upper half: flop, TH driver, SR latch and output
+set flip 1
+pin_label O1P m1 $outn 5.0
+pin_label H1N m1 [dict get $h1 b] 5.0
+via1 [dict get $h1 b] 3.66
+hw m2 3.66 [dict get $h1 b] $x_cr1
+via2 $x_cr1 3.66
+set f0 [dtg $x_l2 $yl1 $yu2]
+set f1 [inv [expr {$x_l2 + 1.0}] 0.42 0.84]
+set f2 [inv [expr {$x_l2 + 2.0}] 0.42 0.84]
+set f3 [dtg [expr {$x_l2 + 3.0}] $yl2 $yu1]
+set f4 [dtg [expr {$x_l2 + 4.0}] $yl2 $yu1]
+set f5 [inv [expr {$x_l2 + 5.0}] 0.42 0.84]
+set f6 [inv [expr {$x_l2 + 6.0}] 0.42 0.84]
+set f7 [dtg [expr {$x_l2 + 7.0}] $yl1 $yu2]
+set f8 [inv [expr {$x_l2 + 8.0}] 0.84 1.68]
+set f9 [inv [expr {$x_l2 + 9.0}] 0.84 1.68]
+foreach {y pins} [list \
+    3.24 [list [dict get $f0 b] [dict get $f1 a] [dict get $f3 b]] \
+    2.82 [list [dict get $f1 y] [dict get $f2 a] [dict get $f4 a]] \
+    2.4 [list [dict get $f2 y] [dict get $f3 a]] \
+    3.66 [list [dict get $f4 b] [dict get $f5 a] [dict get $f7 b] [dict get $f8 a]] \
+    2.82 [list [dict get $f5 y] [dict get $f6 a]] \
+    2.4 [list [dict get $f6 y] [dict get $f7 a]] \
+    4.5 [list [dict get $f8 y] [dict get $f9 a]]] {
+    foreach x $pins {via1 $x $y}
+    hw m2 $y [lindex $pins 0] [lindex $pins end]
+}
+pin_label QIN m1 [dict get $f0 a] 5.0 1
+set dh [inv $x_l3 0.42 0.84]
+via1 [dict get $dh y] $y_sb
+hw m2 $y_sb $x_sh [dict get $dh y]
+pin_label TH m1 [dict get $dh a] 4.0 1
+set sa [nand2 [expr {$x_l3 + 1.0}]]
+set sb [nand2 [expr {$x_l3 + 3.0}]]
+set do1 [inv [expr {$x_l3 + 5.0}] 0.42 0.84]
+set dod [inv [expr {$x_l3 + 6.0}] 0.42 0.84]
+set do2 [inv [expr {$x_l3 + 7.0}] 0.84 1.68]
+foreach {y pins} [list \
+    3.24 [list $x_cr2 [dict get $sa a]] \
+    3.66 [list $x_cr3 [dict get $sb a]] \
+    5.24 [list [dict get $sa y] [dict get $sa ye] [dict get $sb b] [dict get $do1 a]] \
+    5.66 [list [dict get $sa b] [dict get $sb y] [dict get $sb ye] [dict get $dod a]] \
+    3.24 [list [dict get $do1 y] [dict get $do2 a]]] {
+    foreach x [lrange $pins 1 end] {via1 $x $y}
+    if {[lindex $pins 0] ne $x_cr2 && [lindex $pins 0] ne $x_cr3} {via1 [lindex $pins 0] $y}
+    hw m2 $y [lindex $pins 0] [lindex $pins end]
+}
+via2 $x_cr2 3.24
+via2 $x_cr3 3.66
+pin_label DOUT m1 [dict get $do2 y] 5.0 1
+
+# Q and QB to the chopper, on either side of the axis
+foreach inv_q [list $f8 $f9] y_axis [list [expr {$axis - 0.36}] [expr {$axis + 0.36}]] x_line [list $x_q $x_qb] {
+    set flip 1
+    via1 [dict get $inv_q y] 7.6
+    via2 [dict get $inv_q y] 7.6
+    set flip 0
+    vw m3 [dict get $inv_q y] $y_axis [expr {$pitch - 7.6}] 0.34
+    via2 [dict get $inv_q y] $y_axis
+    via2 $x_line $y_axis
+    hw m2 $y_axis $x_line [dict get $inv_q y]
+}
+set flip 0
+vw m3 $x_cr1 3.66 [expr {$pitch - 3.66}] 0.34
+vw m3 $x_cr2 5.24 [expr {$pitch - 3.24}] 0.34
+vw m3 $x_cr3 5.66 [expr {$pitch - 3.66}] 0.34
+
+# T0 to T15 on their drivers' inputs
+set k 0
+foreach p $drv_pins {
+    set flip [expr {$k >= 8}]
+    pin_label T$k m1 $p 4.0 1
+    incr k
+}
+set flip 0
+
+# RAILS, TAPS AND WELL
+# VSS on both edges, VDD on the axis, each over a row of taps; straps on met3 at both
+# ends carry VDD and VSS through the stack of slices.
+set xmax [expr {ceil($x_end * 2.0) / 2.0}]
+both {
+    rect m1 0 0 $xmax $vss_top
+    tap p 0.4 [expr {$xmax - 0.4}] 0.21
+    rect mcon 0.4 0.125 [expr {$xmax - 0.4}] 0.295
+}
+rect m1 0 $vdd_bot $xmax [expr {$pitch - $vdd_bot}]
+rect nwell 0 $well_bot $xmax [expr {$pitch - $well_bot}]
+tap n 0.4 [expr {$xmax - 0.4}] $axis
+rect mcon 0.4 [expr {$axis - 0.085}] [expr {$xmax - 0.4}] [expr {$axis + 0.085}]
+foreach x [list 0.35 [expr {$xmax - 1.05}]] {
+    via12 $x 0.18
+    via12 $x [expr {$pitch - 0.18}]
+    vw m3 $x 0 $pitch 0.34
+}
+foreach x [list 1.05 [expr {$xmax - 0.35}]] {
+    via12 $x $axis
+    vw m3 $x 0 $pitch 0.34
+}
+pin_label VSS m3 0.35 1.0 1
+pin_label VDD m3 1.05 5.0 1
+
+# WRITE
+select top cell
+set written [list flash_slice]
+foreach entry [dict values $cells] {lappend written [lindex $entry 0]}
+writeall force {*}$written
+gds write flash_slice
+quit -noprompt
