@@ -19,6 +19,15 @@ set chop_wn 4;  set chop_ln 0.15               ;# chopper switch nfet, lvt
 set chop_wp 4;  set chop_lp 0.35               ;# chopper switch pfet, lvt
 set chop_f 2
 
+# Each finger must fit its band; more fingers, not wider ones, when a size grows.
+foreach {what w f} [list input $in_w $in_f cascode $ca_w $ca_f switch $ta_w $ta_f \
+        "chopper nfet" $chop_wn $chop_f "chopper pfet" $chop_wp $chop_f] {
+    if {double($w) / $f > 2.0} {error "$what fingers of [expr {double($w) / $f}] um: at most 2 um, add fingers"}
+}
+if {$rn_w > 1.5 || $ld_w > 1.0 || $nt_w > 1.0 || $px_w > 2.0 || [lindex [lsort -real $trim_w] end] > 0.6} {
+    error "a first-latch or trim device is too wide for its place in the rows"
+}
+
 # OUTPUT
 set out_dir build/slice
 if {[info exists env(SLICE_OUT)]} {set out_dir $env(SLICE_OUT)}
@@ -173,7 +182,7 @@ proc gx {d k} {lindex [dict get $d gx] $k}
 # generator's own met1 pad.
 proc to_vss {d k} {global vss_top; vw m1 [cx $d $k] 0.1 [dict get $d yb] 0.23}
 proc to_vdd {d k} {global axis; vw m1 [cx $d $k] [dict get $d yt] $axis 0.23}
-proc pin_x {d {k 0}} {expr {[gx $d $k] - [dict get $d l] / 2.0 - 0.145 + 0.40}}
+proc pin_x {d {k 0}} {expr {[gx $d $k] - [dict get $d l] / 2.0 - 0.145 + 0.55}}
 proc npin {d y2 {k 0}} {
     # nfet gate pad above the channel: li to an mcon right of the gate, met1 up to y2
     set x [pin_x $d $k]
@@ -218,15 +227,24 @@ proc ppad {d y {k 0}} {
 }
 
 # CELLS OF ONE COLUMN
-proc inv {x wn wp} {
-    global ynb ypt
-    set n [fet sky130_fd_pr__nfet_01v8 $wn 0.15 $x $ynb b]
+proc inv {x wn wp {gate li} {nalign b}} {
+    global ynb ypt y_ntop
+    if {$nalign eq "t"} {
+        set n [fet sky130_fd_pr__nfet_01v8 $wn 0.15 $x $y_ntop t]
+    } else {
+        set n [fet sky130_fd_pr__nfet_01v8 $wn 0.15 $x $ynb b]
+    }
     set p [fet sky130_fd_pr__pfet_01v8 $wp 0.15 $x $ypt t topc 0 botc 1]
     to_vss $n 1
     to_vdd $p 1
-    glink $n $p
     set y [dlink $n $p 0]
-    set a [npin $n [expr {[dict get $p yb] - 0.14}]]
+    if {$gate eq "li"} {
+        glink $n $p
+        set a [npin $n [expr {[dict get $p yb] - 0.14}]]
+    } else {
+        set a [npin $n [expr {[dict get $p pb] + 0.125}]]
+        ppin $p [expr {[dict get $p pb] - 0.2}]
+    }
     return [dict create n $n p $p a $a y $y]
 }
 proc tg {x nmodel wn ln pmodel wp lp} {
@@ -251,7 +269,7 @@ set ycross 4.4          ;# chopper inputs, on the A strips
 set ycross2 4.82
 set yga1 2.4            ;# chopper outputs, on the B strips
 set yga2 3.24
-set cp 1.25             ;# chopper column pitch
+set cp [expr {max(1.25, max($chop_ln, $chop_lp) + 0.9)}]   ;# chopper column pitch
 proc both {script} {
     global flip
     set flip 0
@@ -349,21 +367,35 @@ foreach net {VHP VHN} x_line [list $x_v1 $x_v2] y1 [list $ycross $ycross2] y2 [l
     pin_label $net m3 $x_line 0.3 1
 }
 
-# FIRST LATCH
-# Tracks of the lower half: each net keeps its height across the latch.
-set y_sb 1.98
-set y_sa 2.4
-set y_x 2.82
-set y_g 3.24            ;# neutralisation gates, tail middles, DONEX into the latch
-set y_vbn 4.4
-set y_pha 4.82
-set y_outn 5.66
-set y_outp 6.08
-set y_done 7.6          ;# DONEY out to the hold latch
+# FIRST LATCH AND TRIM
+# Lower half from the chopper on: climbs of the chopper outputs, tails, climbs of SA and SB,
+# guard ring, input pairs between dummies with the neutralisation over them, regeneration
+# column with the climbs of OUTN and OUTP over its own strips, precharge columns, DONEY
+# buffer, trim units, climbs of SH, DONEY and DONEX, other side of the ring. Every fF on X,
+# Y, OUTP or OUTN slows the decision (about 0.04 ns each at tt, 85 C), so X is one narrow
+# track with no neighbour, OUTN and OUTP never run side by side, and the strobe and DONEY
+# cross the latch above the pfets.
+set y_sa 1.98
+set y_sb 2.4            ;# and TA in the tails
+set y_x 3.24
+set y_dvss 3.21         ;# sources of the trim drivers, on a VSS track under the units
+set y_drv 3.0           ;# trim drivers' nfets start here
+set y_nt 4.3            ;# neutralisation, over the input pairs
+set y_vbn 4.34
+set y_phat 4.76         ;# strobe into the tails
+set y_ntop 5.3          ;# regeneration, late discharge and buffer nfets end here, near their pfets
+set y_donex 5.66
+set y_ga2 5.8
+set y_gb1 6.22
+set y_pha 6.14          ;# strobe into the latch
+set y_outp 6.08         ;# OUTP into the regeneration column
+set y_outn 6.92
+set y_done 7.6
+set y_trx $yl2          ;# X under the trim capacitors
 
 proc vtaps {x} {
     # one side of the guard ring: substrate taps up to the well, well taps above it
-    global vss_top well_bot axis
+    global well_bot axis
     vtap p $x 0.6 [expr {$well_bot - 0.55}]
     rect li [expr {$x - 0.085}] 0.21 [expr {$x + 0.085}] 0.6
     rect psd [expr {$x - 0.085}] 0.21 [expr {$x + 0.085}] 0.6
@@ -376,76 +408,81 @@ proc dummy {x} {
     set d [fet sky130_fd_pr__nfet_01v8_lvt [expr {double($in_w) / $in_f}] $in_l $x $ynb b topc 0 botc 1]
     to_vss $d 0
     to_vss $d 1
-    vw li [gx $d 0] 0.18 [dict get $d pb] 0.17
+    vw li [gx $d 0] 0.21 [dict get $d pb] 0.17
     return $d
 }
-proc neutral {x} {
-    # drain and source both on X, joined under the channel
-    global nt_w nt_l ynb
-    set d [fet sky130_fd_pr__nfet_01v8_lvt $nt_w $nt_l $x $ynb b]
-    foreach k {0 1} {vw m1 [cx $d $k] 1.42 $ynb 0.23}
-    rect m1 [expr {[cx $d 0] - 0.115}] 1.42 [expr {[cx $d 1] + 0.115}] 1.65
-    return $d
+proc neutral {xc ytop} {
+    # over an X contact of the pairs: drain and source joined under the channel and down
+    # to that contact's strip; the gate pin goes up to ytop
+    global nt_w nt_l y_nt
+    set d [fet sky130_fd_pr__nfet_01v8_lvt $nt_w $nt_l $xc $y_nt b]
+    foreach k {0 1} {vw m1 [cx $d $k] 3.95 $y_nt 0.23}
+    rect m1 [expr {[cx $d 0] - 0.115}] 3.95 [expr {[cx $d 1] + 0.115}] 4.18
+    vw m1 $xc 3.7 4.18 0.23
+    return [npin $d $ytop]
+}
+proc trimcap {x w l} {
+    # capacitor with its gate pad down to X, drain and source joined over the channel
+    global ynb y_trx
+    set c [fet sky130_fd_pr__nfet_01v8 $w $l $x $ynb b topc 0 botc 1 viagate 100]
+    foreach k {0 1} {vw m1 [cx $c $k] $ynb 2.78 0.23}
+    rect m1 [expr {[cx $c 0] - 0.115}] 2.55 [expr {[cx $c 1] + 0.115}] 2.78
+    npad $c $y_trx
+    return $c
+}
+proc trimunit {x w l} {
+    # one column: the capacitor, its driver's nfet above it, the driver's pfet in the well
+    global ypt y_drv y_dvss
+    set c [trimcap $x $w $l]
+    set n [fet sky130_fd_pr__nfet_01v8 0.42 0.15 $x $y_drv b]
+    set p [fet sky130_fd_pr__pfet_01v8 0.84 0.15 $x $ypt t topc 0 botc 1]
+    rect m1 [expr {[cx $n 0] - 0.115}] 2.55 [expr {[cx $n 0] + 0.115}] $y_drv
+    dlink $n $p 0
+    glink $n $p
+    to_vdd $p 1
+    via1 [cx $n 1] $y_dvss
+    return [npin $n [expr {[dict get $p yb] - 0.14}]]
 }
 
 set x_j [expr {$chop_end + 0.3}]
-set x_ring1 [expr {$x_j + 0.6}]
-set x_na [expr {$x_ring1 + 0.9}]
-set x_c1 [expr {$x_na + 0.9}]
-set x_c2 [expr {$x_c1 + 0.7}]
-set x_dl [expr {$x_c2 + 0.9}]
+set x_g2 [expr {$x_j + 0.7}]
+# climbs of the chopper outputs, ordered GB1 GA2 GB2 GA1 so that each has its partner's
+# neighbours mirrored
+set x_c4 [expr {$x_g2 + 1.5}]
+set x_c1 [expr {$x_c4 + 1.4}]
+set x_c2 [expr {$x_c1 + 1.4}]
+set x_c3 [expr {$x_c2 + 1.4}]
+set x_tail [expr {$x_c3 + 1.5}]
+set tail_pitch [expr {max(1.0, max($ca_l, $ta_l) + 0.85)}]
+set tail_end [expr {$x_tail + ($ca_f + $ta_f) * $tail_pitch}]
+set x_vbn [expr {$tail_end + 0.2}]
+set x_pj [expr {$x_vbn + 0.7}]
+set x_sa [expr {$x_pj + 1.5}]
+set x_sb [expr {$x_sa + 2.0}]
+set x_ring1 [expr {$x_sb + 1.5}]
+set x_dl [expr {$x_ring1 + 0.9}]
 set in_nf [expr {2 * $in_f}]
 set in_p [expr {$in_l + 0.29}]
 set x_ab [expr {$x_dl + 0.9 + $in_nf * $in_p / 2.0}]
 set x_dr [expr {$x_ab + $in_nf * $in_p / 2.0 + 0.9}]
-set x_c3 [expr {$x_dr + 0.9}]
-set x_c4 [expr {$x_c3 + 0.7}]
-set x_nb [expr {$x_c4 + 0.9}]
-set x_vbn [expr {$x_nb + 0.9}]
-set x_tail [expr {$x_vbn + 0.9}]
-
-both {
-    # input pairs: fingers a b b a a b b a ..., a = xa1 (GA1), b = xb2 (GB2), drains on X
-    set ab [fet sky130_fd_pr__nfet_01v8_lvt [expr {double($in_w) / $in_f}] $in_l $x_ab $ynb b nf $in_nf topc 0 botc 1 viagate 100]
-    dummy $x_dl
-    dummy $x_dr
-    set na [neutral $x_na]
-    set nb [neutral $x_nb]
-    for {set k 0} {$k <= $in_nf} {incr k} {
-        if {$k % 2} {
-            via1 [cx $ab $k] $y_x
-        } elseif {($k / 2) % 2 == 0} {
-            via1 [cx $ab $k] $y_sa
-        } else {
-            via1 [cx $ab $k] $y_sb
-        }
-    }
-    set a_last 0
-    set b_last 0
-    for {set k 0} {$k < $in_nf} {incr k} {
-        if {$k % 4 == 0 || $k % 4 == 3} {
-            npad $ab $yl1 $k
-        } else {
-            npad $ab $yl2 $k
-            set b_last [gx $ab $k]
-        }
-    }
-    via1 [cx $na 0] $y_x
-    via1 [cx $nb 0] $y_x
-    set pin_na [npin $na 4.0]
-    set pin_nb [npin $nb 4.0]
-    via1 $pin_na $y_g
-    via1 $pin_nb $y_g
-
-    # GA1 from the chopper down to its track under the pairs
-    vw m1 $x_j [expr {$yl1 - 0.16}] [expr {$yga1 + 0.16}] 0.26
-    via1 $x_j $yl1
-    via1 $x_j $yga1
-    hw m2 $yga1 [lindex [dict get $ga1d b] 0] $x_j
-    set sb {}
-    for {set k 2} {$k <= $in_nf} {incr k 4} {lappend sb [cx $ab $k]}
-    vtaps $x_ring1
-}
+set x_la [expr {$x_dr + 1.2}]
+set x_c7 [expr {$x_la - 0.3}]       ;# OUTN climbs over its own strip
+set x_c8 [expr {$x_la + 0.34}]      ;# OUTP climbs over its own pin
+set x_lb [expr {$x_la + 1.0}]
+set x_lc [expr {$x_lb + 1.0}]
+set x_ld [expr {$x_lc + 1.0}]
+set x_xj [expr {$x_ld + 0.9}]
+set x_vl [expr {$x_xj + 0.7}]
+set trim_pitch [expr {max(1.25, max($trim_l, $half_l) + 0.85)}]
+set x_trim [expr {$x_vl + 0.85}]
+set x_half [expr {$x_trim + [llength $trim_w] * $trim_pitch}]
+set x_vr [expr {$x_half + 0.85}]
+set x_shc [expr {$x_vr + 0.7}]
+set x_c9 [expr {$x_shc + 1.2}]
+set x_c10 [expr {$x_c9 + 2.0}]
+set x_ring2 [expr {$x_c10 + 1.2}]
+set x_dj [expr {$x_ring2 + 0.7}]
+set x_dh [expr {$x_dj + 0.9}]
 
 # TAILS
 # Cascodes then switches, one column a finger, turned so that neighbouring strips of one
@@ -456,18 +493,18 @@ both {
     for {set k 0} {$k < $ca_f} {incr k} {
         if {$k % 2} {set lr {TA SA}} else {set lr {SA TA}}
         lappend cols [list $x ca [expr {double($ca_w) / $ca_f}] $ca_l {*}$lr]
-        set x [expr {$x + 1.0}]
+        set x [expr {$x + $tail_pitch}]
     }
     for {set k 0} {$k < $ta_f} {incr k} {
         if {$k % 2} {set lr {VSS TA}} else {set lr {TA VSS}}
         lappend cols [list $x ta [expr {double($ta_w) / $ta_f}] $ta_l {*}$lr]
-        set x [expr {$x + 1.0}]
+        set x [expr {$x + $tail_pitch}]
     }
     set prev {}
     set vbn_pins {}
-    set pha_pins {}
-    set sa_last 0
+    set sa_first {}
     set ta_first {}
+    set pha_first {}
     foreach c $cols {
         lassign $c x kind w l left right
         if {$kind eq "ca"} {
@@ -477,8 +514,8 @@ both {
         }
         foreach k {0 1} net [list $left $right] {
             switch $net {
-                SA {via1 [cx $d $k] $y_sa; set sa_last [cx $d $k]}
-                TA {via1 [cx $d $k] $y_g; if {$ta_first eq ""} {set ta_first [cx $d $k]}; set ta_last [cx $d $k]}
+                SA {via1 [cx $d $k] $y_sa; if {$sa_first eq ""} {set sa_first [cx $d $k]}}
+                TA {via1 [cx $d $k] $y_sb; if {$ta_first eq ""} {set ta_first [cx $d $k]}; set ta_last [cx $d $k]}
                 VSS {to_vss $d $k}
             }
         }
@@ -486,64 +523,140 @@ both {
             rect m1 [expr {[lindex $prev 0] - 0.115}] $ynb [expr {[cx $d 0] + 0.115}] [dict get $d yt]
         }
         set prev [list [cx $d 1] $right]
-        set p [npin $d [expr {$y_pha + 0.2}]]
-        if {$kind eq "ca"} {lappend vbn_pins $p} else {lappend pha_pins $p}
+        if {$kind eq "ca"} {
+            set p [npin $d [expr {$y_vbn + 0.16}]]
+            lappend vbn_pins $p
+            via1 $p $y_vbn
+        } else {
+            set p [npin $d [expr {$y_phat + 0.16}]]
+            via1 $p $y_phat
+            if {$pha_first eq ""} {set pha_first $p}
+        }
     }
-    set tail_end [expr {$x + 1.0}]
-    hw m2 $y_sa [cx $ab 0] $sa_last
-    hw m2 $y_g $ta_first $ta_last
-    hw m2 $y_vbn $x_vbn [lindex $vbn_pins end]
-    foreach p $vbn_pins {via1 $p $y_vbn}
+    hw m2 $y_sb $ta_first $ta_last
+    hw m2 $y_vbn [lindex $vbn_pins 0] $x_vbn
     via2 $x_vbn $y_vbn
-    foreach p $pha_pins {via1 $p $y_pha}
+    hw m2 $y_phat $pha_first $x_pj
 }
+vw m3 $x_vbn 0 $pitch 0.34
+pin_label VBN m3 $x_vbn 0.3 1
 
-# REGENERATION, PRECHARGE AND LATE DISCHARGE
-# Column A: xn3 and xp5, gates on OUTP. Column B: xdx under xpx, both on X. Column C: xsx
-# under xpn, both on the strobe. Column D, outside the ring: the buffer from OUTN to DONEY.
-set x_c7 [expr {$tail_end + 0.4}]
-set x_c8 [expr {$x_c7 + 0.7}]
-set x_la [expr {$x_c8 + 0.9}]
-set x_lb [expr {$x_la + 1.0}]
-set x_lc [expr {$x_lb + 1.0}]
-set x_ring2 [expr {$x_lc + 0.9}]
-set x_c9 [expr {$x_ring2 + 0.7}]
-set x_c10 [expr {$x_c9 + 0.7}]
-set x_ld [expr {$x_c10 + 0.9}]
 both {
-    set n3 [fet sky130_fd_pr__nfet_01v8 $rn_w $rn_l $x_la $ynb b]
+    vtaps $x_ring1
+
+    # input pairs: fingers a b b a a b b a ..., a = xa1 (GA1), b = xb2 (GB2), drains on X
+    set ab [fet sky130_fd_pr__nfet_01v8_lvt [expr {double($in_w) / $in_f}] $in_l $x_ab $ynb b nf $in_nf topc 0 botc 1 viagate 100]
+    dummy $x_dl
+    dummy $x_dr
+    set sb {}
+    set xs {}
+    for {set k 0} {$k <= $in_nf} {incr k} {
+        if {$k % 2} {
+            via1 [cx $ab $k] $y_x
+            lappend xs [cx $ab $k]
+        } elseif {($k / 2) % 2 == 0} {
+            via1 [cx $ab $k] $y_sa
+            set sa_last [cx $ab $k]
+        } else {
+            via1 [cx $ab $k] $y_sb
+            lappend sb [cx $ab $k]
+        }
+    }
+    set a_last 0
+    set b_last 0
+    for {set k 0} {$k < $in_nf} {incr k} {
+        if {$k % 4 == 0 || $k % 4 == 3} {
+            npad $ab $yl1 $k
+            set a_last [gx $ab $k]
+        } else {
+            npad $ab $yl2 $k
+            set b_last [gx $ab $k]
+        }
+    }
+    hw m2 $y_sa $sa_first $sa_last
+    hw m2 $y_sb $x_sa [lindex $sb end]
+
+    # neutralisation: xna2 (GA2) over the first X contact, xnb1 (GB1) over the last
+    set pin_na [neutral [lindex $xs 0] [expr {$y_ga2 + 0.16}]]
+    set pin_nb [neutral [lindex $xs end] [expr {$y_gb1 + 0.16}]]
+    via1 $pin_na $y_ga2
+    via1 $pin_nb $y_gb1
+
+    # column A: xn3 under xp5, gates on OUTP by one pin from pad to pad, drains on OUTN
+    set n3 [fet sky130_fd_pr__nfet_01v8 $rn_w $rn_l $x_la $y_ntop t]
     set p5 [fet sky130_fd_pr__pfet_01v8 $rp_w $rp_l $x_la $ypt t topc 0 botc 1]
-    glink $n3 $p5
     set outn [dlink $n3 $p5 0]
     to_vdd $p5 1
-    set pin_a [npin $n3 [expr {[dict get $p5 yb] - 0.14}]]
+    set pin_a [npin $n3 [expr {[dict get $p5 pb] + 0.125}]]
+    ppin $p5 [expr {[dict get $p5 pb] - 0.2}]
 
-    set dx [fet sky130_fd_pr__nfet_01v8 $ld_w $ld_l $x_lb $ynb b]
+    # column B: xdx under xpx, both on X; DONEX below the strobe on the gate pins
+    set dx [fet sky130_fd_pr__nfet_01v8 $ld_w $ld_l $x_lb $y_ntop t]
     set px [fet sky130_fd_pr__pfet_01v8 $px_w $px_l $x_lb $ypt t topc 0 botc 1]
     set xb [dlink $dx $px 0]
     to_vdd $px 1
-    set pin_b [npin $dx 4.0]
-    ppin $px 4.14
-    bridge $n3 1 $dx 0 $ynb [expr {$ynb + min($rn_w, $ld_w)}]
+    set pin_b [npin $dx [expr {$y_donex + 0.16}]]
+    ppin $px [expr {$y_donex + 0.3}]
+    bridge $n3 1 $dx 0 [expr {$y_ntop - min($rn_w, $ld_w)}] $y_ntop
+    vw m1 $xb [expr {$y_x - 0.16}] [dict get $dx yb] 0.26
 
-    set sx [fet sky130_fd_pr__nfet_01v8 $ld_w $ld_l $x_lc $ynb b]
+    # column C: xsx under xpn, gates on the strobe
+    set sx [fet sky130_fd_pr__nfet_01v8 $ld_w $ld_l $x_lc $y_ntop t]
     set pn [fet sky130_fd_pr__pfet_01v8 $po_w $po_l $x_lc $ypt t topc 0 botc 1]
     glink $sx $pn
     to_vss $sx 1
     to_vdd $pn 1
     set pin_c [npin $sx [expr {[dict get $pn yb] - 0.14}]]
-    bridge $dx 1 $sx 0 $ynb [expr {$ynb + $ld_w}]
-    vw m1 [expr {[cx $pn 0] - 0.015}] [expr {$y_outn - 0.3}] [dict get $pn yt] 0.26
+    bridge $dx 1 $sx 0 [expr {$y_ntop - $ld_w}] $y_ntop
+    set on_c [expr {[cx $pn 0] - 0.015}]
+    vw m1 $on_c [expr {$y_outn - 0.16}] [dict get $pn yt] 0.26
 
-    set bd [inv $x_ld 0.42 0.84]
+    # the buffer from OUTN to DONEY, one pin from gate pad to gate pad so that no li runs
+    # beside the output strip, which is carried up to the track over the pfets
+    set bd [inv $x_ld 0.42 0.84 pin t]
+    vw m1 [dict get $bd y] 7.9 [expr {$yu2 + 0.16}] 0.26
 
-    via1 $xb $y_x
-    foreach p [list $pin_b $pin_c] {via1 $p $y_pha}
-    foreach x [list $outn [expr {[cx $pn 0] - 0.015}] [dict get $bd a]] {via1 $x $y_outn}
-    via1 $pin_a $y_outp
-    via1 $pin_b $y_g
-    via1 [dict get $bd y] $y_done
+    # trim units, the half unit last, and the VSS straps of their drivers at both ends
+    set x $x_trim
+    for {set k 0} {$k < [llength $trim_w]} {incr k} {
+        lappend drv_pins [trimunit $x [lindex $trim_w $k] $trim_l]
+        set x [expr {$x + $trim_pitch}]
+    }
+    set h [trimcap $x_half $half_w $half_l]
+    via1 [cx $h 1] 2.665
+    hw m2 2.665 [cx $h 1] $x_shc
+    foreach x [list $x_vl $x_vr] {
+        vw m1 $x 0.1 [expr {$y_dvss + 0.16}] 0.26
+        via1 $x $y_dvss
+    }
+    hw m2 $y_dvss $x_vl $x_vr
+    hw m2 $y_trx [expr {$x_xj - 0.1}] $x_half
     vtaps $x_ring2
+
+    # X: the pairs, the precharge column, then down to the trim units
+    foreach x [list $xb $x_xj] {via1 $x $y_x}
+    hw m2 $y_x [lindex $xs 0] $x_xj 0.14
+    vw m1 $x_xj [expr {$y_trx - 0.16}] [expr {$y_x + 0.16}] 0.26
+    via1 $x_xj $y_trx
+
+    # strobe: tails and latch columns from the track over the pfets
+    foreach p [list $pin_b $pin_c] {via1 $p $y_pha}
+    hw m2 $y_pha $pin_b $pin_c
+    foreach x [list $outn $on_c [dict get $bd a]] {via1 $x $y_outn}
+    hw m2 $y_outn $x_c7 [dict get $bd a]
+    via1 $pin_a $y_outp
+    hw m2 $y_outp $x_c7 $pin_a
+    via1 $pin_b $y_donex
+    hw m2 $y_donex $pin_b $x_c10
+    via1 [dict get $bd y] $yu2
+    hw m2 $yu2 [dict get $bd y] $x_dj
+    via1 $x_dj $yu2
+    vw m1 $x_dj [expr {$y_done - 0.16}] [expr {$yu2 + 0.16}] 0.26
+    via1 $x_dj $y_done
+}
+foreach x [list $x_pj $pin_c] y [list $y_phat $y_pha] {
+    climb $x $y $yu1
+    climb $x [expr {$top - $yu1}] [expr {$top - $y}]
 }
 
 # CROSSINGS OF THE AXIS
@@ -551,62 +664,40 @@ both {
 # mirror images too, each long enough to reach both climbs; only the climbs, side by side
 # in a gap with nothing else under them, tell the partners apart.
 set b_first [lindex [dict get $ga2d b] 0]
-set x_sa [expr {$x_ab - 0.35}]
-set x_sb [expr {$x_ab + 0.35}]
 both {
-    hw m2 $yga2 $b_first $x_c2
+    # GA1 and GA2 leave the chopper at its own heights and jog to theirs
+    vw m1 $x_j [expr {$yl1 - 0.16}] [expr {$yga1 + 0.16}] 0.26
+    via1 $x_j $yl1
+    via1 $x_j $yga1
+    hw m2 $yga1 [lindex [dict get $ga1d b] 0] $x_j
+    vw m1 $x_g2 [expr {$yga2 - 0.16}] [expr {$y_ga2 + 0.16}] 0.26
+    via1 $x_g2 $yga2
+    via1 $x_g2 $y_ga2
+    hw m2 $yga2 $b_first $x_g2
+    hw m2 $y_ga2 $x_g2 $pin_na
     hw m2 $yl2 $x_c1 $b_last
-    hw m2 $yl1 [expr {$x_j - 0.1}] $x_c4
-    hw m2 $y_g $x_c3 $pin_nb
-    hw m2 $y_sb [expr {min([lindex $sb 0], $x_sa)}] [expr {max([lindex $sb end], $x_sb)}]
-    hw m2 $y_outn $x_c7 [dict get $bd a]
-    hw m2 $y_outp $x_c7 $pin_a
-    hw m2 $y_g $pin_b $x_c10
+    hw m2 $yl1 [expr {$x_j - 0.1}] $a_last
+    hw m2 $y_gb1 $x_c4 $pin_nb
 }
-climb $x_c1 $yga2 [expr {$top - $yl2}]
-climb $x_c2 $yl2 [expr {$top - $yga2}]
-climb $x_c3 $yl1 [expr {$top - $y_g}]
-climb $x_c4 $y_g [expr {$top - $yl1}]
+climb $x_c1 $y_ga2 [expr {$top - $yl2}]
+climb $x_c2 $yl2 [expr {$top - $y_ga2}]
+climb $x_c3 $yl1 [expr {$top - $y_gb1}]
+climb $x_c4 $y_gb1 [expr {$top - $yl1}]
 climb $x_sa $y_sa [expr {$top - $y_sb}]
 climb $x_sb $y_sb [expr {$top - $y_sa}]
 climb $x_c7 $y_outn [expr {$top - $y_outp}]
 climb $x_c8 $y_outp [expr {$top - $y_outn}]
-climb $x_c9 $y_done [expr {$top - $y_g}]
-climb $x_c10 $y_g [expr {$top - $y_done}]
+climb $x_c9 $yu2 [expr {$top - $y_donex}]
+climb $x_c10 $y_donex [expr {$top - $yu2}]
+climb $x_shc 2.665 [expr {$top - 2.665}]
 
-# TRIM
-# Unit k of each half: the capacitor, gate on X, then its driver; the drive line is the
-# short met1 strap between them. The half unit ends the row, and SH climbs beside it.
-set trim_pitch 2.3
-set x_trim [expr {$x_ld + 1.4}]
-both {
-    set x $x_trim
-    set cap_pins {}
-    for {set k 0} {$k < [llength $trim_w]} {incr k} {
-        set w [lindex $trim_w $k]
-        set c [fet sky130_fd_pr__nfet_01v8 $w $trim_l $x $ynb b]
-        foreach j {0 1} {vw m1 [cx $c $j] 1.42 $ynb 0.23}
-        rect m1 [expr {[cx $c 0] - 0.115}] 1.42 [expr {[cx $c 1] + 0.115}] 1.65
-        lappend cap_pins [npin $c 3.4]
-        set d [inv [expr {$x + 1.15}] 0.42 0.84]
-        rect m1 [expr {[cx $c 1] - 0.115}] $ynb [dict get $d y] [expr {$ynb + min($w, 0.42)}]
-        lappend drv_pins [dict get $d a]
-        set x [expr {$x + $trim_pitch}]
-    }
-    set h [fet sky130_fd_pr__nfet_01v8 $half_w $half_l $x $ynb b]
-    foreach j {0 1} {vw m1 [cx $h $j] 1.42 $ynb 0.23}
-    rect m1 [expr {[cx $h 0] - 0.115}] 1.42 [expr {[cx $h 1] + 0.115}] 1.65
-    lappend cap_pins [npin $h 3.4]
-    foreach p $cap_pins {via1 $p $y_x}
-    hw m2 $y_x [cx $na 0] [lindex $cap_pins end]
-    set x_sh [expr {$x + 1.0}]
-    via1 [cx $h 1] $y_sb
-    hw m2 $y_sb [cx $h 1] $x_sh
-    set trim_end [expr {$x_sh + 0.6}]
-}
-climb $x_sh $y_sb [expr {$top - $y_sb}]
-vw m3 $x_vbn 0 $pitch 0.34
-pin_label VBN m3 $x_vbn 0.3 1
+# TH driver, upper half, beside the climb of SH
+set flip 1
+set dh [inv $x_dh 0.42 0.84]
+via1 [dict get $dh y] 2.665
+hw m2 2.665 $x_shc [dict get $dh y]
+pin_label TH m1 [dict get $dh a] 4.0 1
+set flip 0
 
 # LOGIC CELLS
 proc dtg {x en enb} {
@@ -708,7 +799,7 @@ proc nand2 {x} {
 # The chain runs in the lower half; the second hold switch, the flop, the TH driver and
 # the SR latch run in the upper half. Phase tracks: PHA under the nfets and over the pfets
 # nearest the devices, PHB outside them.
-set x_dig [expr {$trim_end + 0.3}]
+set x_dig [expr {$x_dh + 0.8}]
 set x_phb [expr {$x_dig + 0.2}]
 set x_phal [expr {$x_phb + 0.7}]
 set x_h [expr {$x_phal + 1.0}]
@@ -722,9 +813,9 @@ set x_end [expr {$x_l3 + 9.4}]
 
 both {
     foreach y [list $yl1 $yl2 $yu1 $yu2] {hw m2 $y [expr {$x_phb - 0.2}] [expr {$x_l3 + 7.2}]}
-    foreach y [list $yl1 $yu1 $y_pha] {via2 $x_phal $y}
+    hw m2 $yu1 $x_pj $x_phb
+    foreach y [list $yl1 $yu1] {via2 $x_phal $y}
     foreach y [list $yl2 $yu2] {via2 $x_phb $y}
-    hw m2 $y_pha [lindex $pha_pins 0] $x_phal
     set h1 [dtg $x_h $yl1 $yu2]
     via1 [dict get $h1 a] $y_done
 }
@@ -732,7 +823,7 @@ foreach x [list $x_phb $x_phal] net {PHB PHA} {
     vw m3 $x 0 $pitch 0.34
     pin_label $net m3 $x 0.3 1
 }
-both {hw m2 $y_done $x_c9 [dict get $h1 a]}
+both {hw m2 $y_done $x_dj [dict get $h1 a]}
 
 # lower half: second latch and its buffers, second hold switches, third latch
 set flip 0
@@ -807,10 +898,6 @@ foreach {y pins} [list \
     hw m2 $y [lindex $pins 0] [lindex $pins end]
 }
 pin_label QIN m1 [dict get $f0 a] 5.0 1
-set dh [inv $x_l3 0.42 0.84]
-via1 [dict get $dh y] $y_sb
-hw m2 $y_sb $x_sh [dict get $dh y]
-pin_label TH m1 [dict get $dh a] 4.0 1
 set sa [nand2 [expr {$x_l3 + 1.0}]]
 set sb [nand2 [expr {$x_l3 + 3.0}]]
 set do1 [inv [expr {$x_l3 + 5.0}] 0.42 0.84]
