@@ -796,9 +796,9 @@ proc nand2 {x} {
 }
 
 # HOLD LATCHES, SECOND AND THIRD LATCHES, SR LATCH AND CHOPPER FLOP
-# The chain runs in the lower half; the second hold switch, the flop, the TH driver and
-# the SR latch run in the upper half. Phase tracks: PHA under the nfets and over the pfets
-# nearest the devices, PHB outside them.
+# The chain runs in the lower half; the second hold switch, the flop and the SR latch
+# run in the upper half. Phase tracks: PHA under the nfets and over the pfets nearest the
+# devices, PHB outside them.
 set x_dig [expr {$x_dh + 0.8}]
 set x_phb [expr {$x_dig + 0.2}]
 set x_phal [expr {$x_phb + 0.7}]
@@ -869,7 +869,7 @@ pin_label O2P m1 [dict get $l2 outp] 5.0
 pin_label O3N m1 [dict get $l3 outn] 5.0
 pin_label O3P m1 [dict get $l3 outp] 5.0
 
-# upper half: flop, TH driver, SR latch and output
+# upper half: flop, SR latch and output
 set flip 1
 pin_label O1P m1 $outn 5.0
 pin_label H1N m1 [dict get $h1 b] 5.0
