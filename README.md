@@ -26,9 +26,10 @@ another, with crossed drains, so each pair is balanced at its own threshold,
 
 ## Results
 
-All figures below are from the schematic (no layout yet), trims at mid-code. The run
-that made each is named; the corners are those of the specification (tt_1v80_27,
-ss_1v62_m40 with high res and cap, ff_1v98_85 with low res and cap).
+All figures below are from the schematic, trims at mid-code; the drawn slice has its own
+section below. The run that made each is named; the corners are those of the
+specification (tt_1v80_27, ss_1v62_m40 with high res and cap, ff_1v98_85 with low res and
+cap).
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -75,12 +76,60 @@ over the corners is 1.46 against the plan's budget of 1.35; it stands in
 Rows of the model, agreement, logic bench and flow are not built yet; they stand in
 `signoff/pending` with every unmet row.
 
+## Comparator slice layout
+
+`layout/flash_slice.tcl` draws the slice in Magic from the kit's device generators
+(`make slice`). It is 86.5 um wide and 20.0 um high (1730 um2), and 20 um is its pitch
+in the stack of 31 along the ladder. The slice is mirrored about its middle, the first
+latch's axis: the X side of the first latch, its trim units and the A halves of the
+chopper lie in the lower half, their mirror images in the upper half. The input pairs
+are interdigitated a b b a between dummies, with the neutralisation over them, inside a
+ring of substrate and well taps. The ladder taps enter on the left; the logic is on the
+right.
+
+![flash_slice layout](doc/flash_slice_layout.png)
+
+Nets that run through the stack are at the same place in every slice:
+
+| net | drawn as | x (um) |
+|---|---|---|
+| VSS | met1 rails on both edges (abutting), met3 straps | 0.35 and 85.45 |
+| VDD | met1 rail on the axis, met3 straps | 1.05 and 86.15 |
+| VHP, VHN | met3 lines, full height | 11.85, 12.55 |
+| VBN | met3 line, full height | 27.9 |
+| PHB, PHA | met3 lines, full height | 64.06, 64.76 |
+| RJ, RK | met2 from the left edge, at y = 4.4 and 15.6 um | 0 |
+
+T0 to T15, TH, QIN and DOUT are labelled on their met1 pins. The sizes of the first
+latch, the trim units and the chopper switches are variables at the top of the script;
+the columns, fingers and pitches follow from them.
+
+Extracted slice (capacitance only) next to the schematic, both at tt (run E1):
+
+| figure | limit | schematic | extracted |
+|---|---|---|---|
+| decision time, worst of j = 1, 16, 31 at -40 / 85 C | 2.0 ns | 1.01 / 1.33 | 1.86 / late |
+| wrong or late decisions at -40 / 85 C | 0 | 0 / 0 | 0 / 30 |
+| trim step, smallest | 6 mV | 7.84 | 5.22 |
+| trim step, largest | 9 mV | 8.22 | 5.59 |
+| trim range above / below mid-code | 45 mV | 63.3 / 63.3 | 42.9 / 42.8 |
+| mid-code trip point, j = 1 / 16 / 31 | | -0.14 / -0.14 / -0.14 | -2.5 / -2.8 / -3.2 |
+
+Wiring that the extraction adds (run E1): X and Y 8.0 fF each, OUTP 5.2 fF and OUTN
+5.1 fF, the input pairs' gates 17.7 fF (GA1, GB1, from VHP and VHN) and 18.5 fF (GA2,
+GB2, from RJ and RK). The drawn slice is too slow at 85 C and its trim steps too small;
+see the note on the slice's wiring and decision time.
+
+- E1: `signoff sim signoff/flash.toml slice_decide` and `slice_trim --corner tt_1v80_27`
+  on 2026-12-20 with the drawn slice, beside the same two with `--schematic`.
+
 ## Set-up
 
 The project needs, on the machine or installed by `.ci/run`:
 
 - ngspice 45 with XSPICE d_cosim and its Icarus library (ivlng), Icarus Verilog 13,
-  Python 3 with NumPy, GNU make.
+  Python 3 with NumPy, GNU make, and for the slice's layout Magic 8.3, netgen 1.5 and
+  KLayout 0.30.
 - The SKY130 PDK (sky130A) under `$PDK_ROOT`.
 - `signoff`, the sign-off tool this project is judged by. Its last line is the verdict,
   and only `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that
@@ -93,7 +142,8 @@ The project needs, on the machine or installed by `.ci/run`:
 | `make typ` | the whole converter on transistors at the typical corner: 128-cycle ramp and the 100-sample sine |
 | `make test` | the test command: the project's own tests and, beside them, `signoff run` on each configuration in `signoff/` |
 | `make logic` | compiles the logic for ngspice's d_cosim (`build/logic/flash_logic.vvp`) |
-| `make corners`, `make slice`, `make model`, `make cal`, `make flow`, `make datasheet` | not built yet; they say so and exit non-zero |
+| `make slice` | draws the comparator slice (`layout/flash_slice.tcl` in Magic, into `build/slice/`) and signs it off alone (`signoff/flash_slice.toml`) |
+| `make corners`, `make model`, `make cal`, `make flow`, `make datasheet` | not built yet; they say so and exit non-zero |
 
 `signoff sim signoff/flash.toml BENCH --corner NAME` runs one bench at one corner.
 
@@ -105,8 +155,8 @@ Wall times on an 8-core machine, one thread a run, all corners of a bench in par
 | bench | runs | time of one run | minutes set |
 |---|---|---|---|
 | ramp, 128 cycles | 3 corners | 47.5 min at tt, 46.8 at ss, 49.0 at ff | 100 |
-| slice_trim | 3 corners | 32 min | 60 |
-| slice_decide | 3 corners x 2 temperatures | 2.5 min | 10 |
+| slice_trim | 3 corners | 32 min on the schematic, 40.5 min at tt on the drawn slice (run E1) | 60 |
+| slice_decide | 3 corners x 2 temperatures | 2.5 min on the schematic, 2.6 min at tt on the drawn slice | 10 |
 | th_settle, ladder_taps, bias_startup | 3 corners each | under 5 s | 10, 10, 5 |
 | project's own tests (`make unit`), beside the sign-off | | 13 min | |
 
