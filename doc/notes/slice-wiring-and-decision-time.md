@@ -1,9 +1,9 @@
 # Drawn slice too slow for the decision bench
 
 The first layout of the slice passed DRC and LVS, but on its extraction slice_decide at tt
-gave 48 wrong decisions of 48: every stage-1 decision was later than 2 ns. The same
-netlist without its wiring capacitors decided in 1.49 ns at 85 C (the schematic in 1.33
-ns). The wiring on the first latch's nodes was the cause:
+gave 48 wrong decisions of 48: every stage-1 decision was later than 2 ns. An extraction
+of the drawn slice with its wiring capacitors taken out decided in 1.49 ns at 85 C (the
+schematic in 1.33 ns). The wiring on the first latch's nodes was the cause:
 
 | node | first layout | present layout |
 |---|---|---|
