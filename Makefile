@@ -11,7 +11,7 @@ VVP := build/logic/flash_logic.vvp
 SLICE := build/slice/flash_slice.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic typ corners slice model cal flow datasheet test unit signoff clean
+.PHONY: all logic typ corners solver slice model cal flow datasheet test unit signoff clean
 
 all: logic
 
@@ -41,11 +41,31 @@ typ: $(VVP)
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(TYP)
 	$(SIGNOFF) sim $(CONFIG) sine --corner $(TYP)
 
+# CORNERS AND MISMATCH
+# The slice benches at the three corners, then 30 mismatch samples of three slices at
+# each; signoff prints each figure's range and sigma over the samples.
+CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_85
+corners: $(VVP) $(SLICE)
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) slice_decide --corner $$corner --out build/corners/decide_$$corner || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) slice_trim --corner $$corner --out build/corners/trim_$$corner || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) slice_mismatch --corner $$corner --samples 30 --out build/corners/mismatch_$$corner || exit 1; \
+	done
+
+# SOLVER SETTINGS
+# A 32-sample record under the ramp's settings and under tighter ones, one corner at a
+# time because each pair of runs holds about 8 GB
+solver: $(VVP) $(SLICE)
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/studies/solver.toml solver --corner $$corner --out build/solver/$$corner || exit 1; \
+	done
+
 # PROJECT TESTS, THEN SIGN-OFF
 unit: $(VVP)
 	$(PYTHON) tools/gen_flash_analog.py build/flash_analog.check.spice
 	diff -q spice/flash_analog.spice build/flash_analog.check.spice
 	$(PYTHON) tests/tools/test_ramp_analysis.py
+	$(PYTHON) tests/tools/test_slice_symmetry.py
 	bash tests/rtl/run_all.sh build/tests/rtl
 	bash tests/rtl/run_cosim_demo.sh build/tests/cosim
 
@@ -62,7 +82,7 @@ test: $(VVP)
 	$(MAKE) --no-print-directory -j2 unit signoff
 
 # NOT BUILT YET
-corners model cal flow datasheet:
+model cal flow datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -12,7 +12,7 @@ read_args="--period 4e-9 --first-edge 2e-9 --read-delay 12e-9 --vddd $SIGNOFF_VD
 deck() {
   mkdir -p "$SIGNOFF_DIR/$1"
   {
-    echo "* solver check, $1 settings"
+    echo "* solver check"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     sed -e "s#\$ROOT#$root#g" -e "s/^\.param ncyc=128$/.param ncyc=$samples/" -e '1d' benches/ramp.sp
