@@ -11,7 +11,7 @@ VVP := build/logic/flash_logic.vvp
 SLICE := build/slice/flash_slice.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic typ corners solver slice model cal flow datasheet test unit signoff clean
+.PHONY: all logic typ corners crossings solver slice model cal flow datasheet test unit signoff clean
 
 all: logic
 
@@ -50,6 +50,17 @@ corners: $(VVP) $(SLICE)
 	  $(SIGNOFF) sim $(CONFIG) slice_decide --corner $$corner --out build/corners/decide_$$corner || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) slice_trim --corner $$corner --out build/corners/trim_$$corner || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) slice_mismatch --corner $$corner --samples 30 --out build/corners/mismatch_$$corner || exit 1; \
+	done
+
+# CROSSINGS OF THE CONDITIONS
+# Each block's shortest bench at the nine crossings of signoff/flash_cross.toml, outside
+# CI; the crossings where a block once missed a row keep that row in CI.
+CROSSINGS := ss_1v98_m40 ff_1v62_85 ff_1v98_m40 sf_1v62_85 sf_1v98_m40 fs_1v62_85 fs_1v98_m40 \
+	ss_1v62_m40_rclow ff_1v98_85_rchigh
+crossings: $(VVP) $(SLICE)
+	for bench in th_settle ladder_taps bias_startup slice_decide slice_trim; do \
+	  $(SIGNOFF) sim signoff/flash_cross.toml $$bench --corner $(shell echo $(CROSSINGS) | tr ' ' ',') \
+	    --out build/crossings/$$bench || exit 1; \
 	done
 
 # SOLVER SETTINGS
