@@ -7,7 +7,6 @@ from pathlib import Path
 SLICES = range(1, 32)
 PITCH_UM = 20.0         # slice height, slices stacked along the ladder
 CAP_PER_UM_FF = 0.2     # met2/met3 line between neighbours
-ARRAY_UM = 640.0        # 31 slices and the ends
 
 
 def wire(name, node, length_um):
@@ -40,12 +39,8 @@ def main(out):
         lines.append(f"xs{j} VHP VHN R{j} R{32 - j} PHA PHB Q{j} {trims} TRIMH{j} VBN DOUT{j} VDD VSS flash_slice")
     lines += ["",
               "* WIRE LOADS",
-              "* Lines along the whole array",
-              wire("vhp", "VHP", ARRAY_UM),
-              wire("vhn", "VHN", ARRAY_UM),
-              wire("pha", "PHA", ARRAY_UM),
-              wire("phb", "PHB", ARRAY_UM),
-              wire("vbn", "VBN", ARRAY_UM),
+              "* VHP, VHN, PHA, PHB and VBN run straight through the drawn slices, which abut at",
+              "* their pitch, so the slices' extraction carries those lines; they get no estimate here.",
               "* Track-and-hold and clock sit side by side",
               wire("trk", "TRK", 50),
               wire("trkb", "TRKB", 50),
