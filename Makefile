@@ -54,11 +54,13 @@ corners: $(VVP) $(SLICE)
 
 # CROSSINGS OF THE CONDITIONS
 # Each block's shortest bench at the nine crossings of signoff/flash_cross.toml, outside
-# CI; the crossings where a block once missed a row keep that row in CI.
+# CI; the crossings where a block once missed a row keep that row in CI. The ladder has
+# no transistor and no supply, so only its resistor and capacitor corners move it, and
+# the locked corners already take both to high and low.
 CROSSINGS := ss_1v98_m40 ff_1v62_85 ff_1v98_m40 sf_1v62_85 sf_1v98_m40 fs_1v62_85 fs_1v98_m40 \
 	ss_1v62_m40_rclow ff_1v98_85_rchigh
 crossings: $(VVP) $(SLICE)
-	for bench in th_settle ladder_taps bias_startup slice_decide slice_trim; do \
+	for bench in th_settle bias_startup slice_decide slice_trim; do \
 	  $(SIGNOFF) sim signoff/flash_cross.toml $$bench --corner $(shell echo $(CROSSINGS) | tr ' ' ',') \
 	    --out build/crossings/$$bench || exit 1; \
 	done
