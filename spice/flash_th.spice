@@ -1,22 +1,22 @@
 .subckt flash_th VINP VINN VHP VHN TRK TRKB VDD VSS
+* VDD is not used: the switches and dummies are nfets alone. The port stays for the top.
 
 * POSITIVE SIDE
-* The switches are sized for ss, -40 C, 1.62 V, where the nfet stops conducting above
-* about 0.85 V and the pfet alone carries the upper half of the range.
-xnp VHP TRK VINP VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=29 as=29 pd=111.6 ps=121.6   ; 124 ohm at 0.8 V in ss
-xpp VHP TRKB VINP VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=58 as=58 pd=223.2 ps=233.2  ; 130 ohm at 0.9 V in ss, lvt minimum length
-* The dummies are 0.6 of the switches rather than half, because half size still left
-* about 9 mV of full-scale pedestal (the hold side takes more than half the charge).
-xdnp VHP TRKB VHP VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=67 ps=77     ; takes back the nfet channel charge
-xdpp VHP TRK VHP VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=34.8 as=34.8 pd=133.9 ps=143.9 ; takes back the pfet channel charge
-xchp VHP VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   ; 1.0 pF, settles in 1.5 ns at ss with the comparator load
+* The switch is a native thick-oxide nfet. Its threshold is near zero, so with the gate
+* at VDD it conducts over the whole 0.8 to 1.2 V input range at every corner, where a
+* thin-oxide lvt nfet stops near 0.9 V at ss, 1.62 V, -40 C and needs a wide lvt pfet
+* beside it. With one device type a dummy of the same kind cancels the slope of the
+* pedestal, not only its mean.
+xsp VHP TRK VINP VSS sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=20 ad=29 as=29 pd=211.6 ps=211.6   ; 15 to 48 ohm over the input range and the corners
+* Source and drain on the hold node, so the dummy takes its channel charge from the hold
+* side alone. It is 0.82 of the switch, not half: that width cancels the slope of the
+* pedestal over the input range.
+xdp VHP TRKB VHP VSS sky130_fd_pr__nfet_03v3_nvt w=82 l=0.5 nf=16 ad=23.8 as=23.8 pd=173.3 ps=173.3
+xcp VHP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   ; 2.0 pF, halves the first latches' kick on the held input
 
 * NEGATIVE SIDE
-* The same devices as the positive side, for a balanced pedestal
-xnn VHN TRK VINN VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=29 as=29 pd=111.6 ps=121.6
-xpn VHN TRKB VINN VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=58 as=58 pd=223.2 ps=233.2
-xdnn VHN TRKB VHN VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=67 ps=77
-xdpn VHN TRK VHN VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=34.8 as=34.8 pd=133.9 ps=143.9
-xchn VHN VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xsn VHN TRK VINN VSS sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=20 ad=29 as=29 pd=211.6 ps=211.6
+xdn VHN TRKB VHN VSS sky130_fd_pr__nfet_03v3_nvt w=82 l=0.5 nf=16 ad=23.8 as=23.8 pd=173.3 ps=173.3
+xcn VHN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 .ends flash_th
