@@ -1,10 +1,15 @@
 * CLOCK LOADS
-* 28 slices not simulated here and the phase wires, 35 fF a slice and 0.2 fF/um over 640 um
+* 28 slices not simulated here and the phase wires at 0.2 fF/um over 640 um. A slice
+* takes 26 fF on PHA and 7.6 fF on PHB at ff, as charge per edge over VDD; 35 and 10 fF
+* leave room for layout.
 cpha pha 0 1.11p
-cphb phb 0 1.11p
-* Track-and-hold switch gates
-ctrk trk 0 0.45p
-ctrkb trkb 0 0.53p
+cphb phb 0 0.41p
+* Track-and-hold switch and dummy gates as charge per edge over VDD, 0.26 and 0.21 pF at
+* ff, and 50 um of wire each
+ctrk trk 0 0.28p
+ctrkb trkb 0 0.23p
+* Logic clock input and 100 um of wire
+cclkl clkl 0 30f
 
 * REFERENCES
 * Ideal tap levels through the ladder's Thevenin resistance at each tap: 21.5 ohm

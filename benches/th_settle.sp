@@ -1,23 +1,29 @@
-* flash_th settling and hold-mode error
+* flash_th settling and hold-mode error, switched by flash_clock
 
 .include $ROOT/spice/flash_th.spice
+.include $ROOT/spice/flash_clock.spice
 
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
 
 * SUPPLY AND CLOCK
 * CLK is high for 2.2 ns (hold) and low for 1.8 ns (track), so the bench tracks for
-* exactly the 1.8 ns budget. CLK rises at 2 ns + k*4 ns, the sampling instants.
+* the 1.8 ns budget. CLK crosses half supply rising at 2 ns + k*4 ns, the sampling edges.
 vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 1.95n 100p 100p 2.1n 4n)
-vclkb clkb 0 pulse({vdd} 0 1.95n 100p 100p 2.1n 4n)
+vclkin clkin 0 pulse(0 {vdd} 1.95n 100p 100p 2.1n 4n)
+rclk clkin clk 50
+xclk clk trk trkb pha phb clkl vdd 0 flash_clock
 
-* TRK AND TRKB DRIVERS
-* Sized as the clock block's final stage, for 35 to 55 ps edges into the switch gates
-* (about 0.4 pF on TRK and 0.5 pF on TRKB, as gate charge per edge over VDD).
-xtn trk clk 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.3 ps=99.3
-xtp trk clk vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=188.6
-xbn trkb clkb 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.3 ps=99.3
-xbp trkb clkb vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=223.2 ps=233.2
+* CLOCK LOADS
+* The converter's top: 31 slices at their own charge per edge over VDD at ff (26 fF on
+* PHA, 7.6 fF on PHB) and 640 um of phase wire at 0.2 fF/um; the logic's clock input and
+* 100 um on CLKL; 50 um on TRK and TRKB. The slice benches load PHA and PHB more heavily,
+* the slower case for the decision time; the lighter load here strobes earlier, the worse
+* case for the hold margin.
+cpha pha 0 {31*26f+128f}
+cphb phb 0 {31*7.6f+128f}
+cclkl clkl 0 30f
+ctrk trk 0 10f
+ctrkb trkb 0 10f
 
 * INPUT
 * Differential input per cycle k: -0.4 -0.4 +0.4 +0.4 -0.4 -0.4 +0.2 +0.2 +0.4 +0.4 -0.2 -0.2
@@ -32,35 +38,55 @@ rsn sn vinn 50
 * TRACK AND HOLD
 xth vinp vinn vhp vhn trk trkb vdd 0 flash_th
 
-* LOAD
-* Estimate of 31 comparator inputs behind their choppers, 0.35 pF per side
+* HOLD NODE LOAD
+* Estimate of 31 comparator inputs behind their choppers, 0.35 pF a side, and 640 um of
+* wire along the array
 xlp vhp 0 sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 xln vhn 0 sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
+cwp vhp 0 128f
+cwn vhn 0 128f
 
-.save v(vhp) v(vhn) v(sp) v(sn)
+* THRESHOLDS
+* Diode-connected replicas at 100 nA a square, on a supply of their own so that they stay
+* out of the power figure. The switch replica's source sits at 0.8 V, the lowest input of
+* the full-scale range, so its gate is the level below which TRK has turned every switch
+* off. The first latch's strobe nfet and the slice flop's pfet have their sources on the
+* rails; the pfet replica's gate sits at VDD less its threshold.
+vddr vddr 0 {vdd}
+vlow low 0 0.8
+ivtoff vddr vtoff 1u
+xvtoff vtoff vtoff low 0 sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+ivtn vddr vtn 1u
+xvtn vtn vtn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+ivtp vtp 0 1u
+xvtp vtp vtp vddr vddr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+.save v(vhp) v(vhn) v(sp) v(sn) v(clk) v(trk) v(trkb) v(pha) v(phb) v(clkl) i(vdd)
++ v(vtoff) v(vtn) v(vtp)
 .tran 5p 56.2n 0 5p
 
-* MEASUREMENTS
-* Held values are read 0.15 ns after each sampling edge, when the comparators strobe.
-* The settling error of a step is the held value after it minus the held value one
-* cycle later, when the input has not moved, so the pedestal drops out. The pedestal
-* is the held value minus the source at the sampling edge, on cycles with a steady
-* input. The droop is the change of the held value over the next 2 ns, while the
-* input moves to its next value.
-.meas tran th_h0 find par('v(vhp)-v(vhn)') at=2.15n
-.meas tran th_h1 find par('v(vhp)-v(vhn)') at=6.15n
-.meas tran th_h2 find par('v(vhp)-v(vhn)') at=10.15n
-.meas tran th_h3 find par('v(vhp)-v(vhn)') at=14.15n
-.meas tran th_h4 find par('v(vhp)-v(vhn)') at=18.15n
-.meas tran th_h5 find par('v(vhp)-v(vhn)') at=22.15n
-.meas tran th_h6 find par('v(vhp)-v(vhn)') at=26.15n
-.meas tran th_h7 find par('v(vhp)-v(vhn)') at=30.15n
-.meas tran th_h8 find par('v(vhp)-v(vhn)') at=34.15n
-.meas tran th_h9 find par('v(vhp)-v(vhn)') at=38.15n
-.meas tran th_h10 find par('v(vhp)-v(vhn)') at=42.15n
-.meas tran th_h11 find par('v(vhp)-v(vhn)') at=46.15n
-.meas tran th_h12 find par('v(vhp)-v(vhn)') at=50.15n
-.meas tran th_h13 find par('v(vhp)-v(vhn)') at=54.15n
+* HELD VALUES
+* Each held value is read as PHA passes the strobe nfet's threshold, when the first
+* latches begin to integrate. The settling error of a step is the held value after it
+* minus the held value one cycle later, when the input has not moved, so the pedestal
+* drops out. The pedestal is the held value minus the source at the sampling edge, on
+* cycles with a steady input. The droop is the change of the held value over the next
+* 2 ns, while the input moves to its next value.
+.meas tran th_h0 find par('v(vhp)-v(vhn)') when v(pha)=v(vtn) rise=1
+.meas tran th_h1 find par('v(vhp)-v(vhn)') when v(pha)=v(vtn) rise=2
+.meas tran th_h2 find par('v(vhp)-v(vhn)') when v(pha)=v(vtn) rise=3
+.meas tran th_h3 find par('v(vhp)-v(vhn)') when v(pha)=v(vtn) rise=4
+.meas tran th_h4 find par('v(vhp)-v(vhn)') when v(pha)=v(vtn) rise=5
+.meas tran th_h5 find par('v(vhp)-v(vhn)') when v(pha)=v(vtn) rise=6
+.meas tran th_h6 find par('v(vhp)-v(vhn)') when v(pha)=v(vtn) rise=7
+.meas tran th_h7 find par('v(vhp)-v(vhn)') when v(pha)=v(vtn) rise=8
+.meas tran th_h8 find par('v(vhp)-v(vhn)') when v(pha)=v(vtn) rise=9
+.meas tran th_h9 find par('v(vhp)-v(vhn)') when v(pha)=v(vtn) rise=10
+.meas tran th_h10 find par('v(vhp)-v(vhn)') when v(pha)=v(vtn) rise=11
+.meas tran th_h11 find par('v(vhp)-v(vhn)') when v(pha)=v(vtn) rise=12
+.meas tran th_h12 find par('v(vhp)-v(vhn)') when v(pha)=v(vtn) rise=13
+.meas tran th_h13 find par('v(vhp)-v(vhn)') when v(pha)=v(vtn) rise=14
+.meas tran th_c13 find par('v(vhp)+v(vhn)') when v(pha)=v(vtn) rise=14
 .meas tran th_s3 find par('v(sp)-v(sn)') at=14n
 .meas tran th_s5 find par('v(sp)-v(sn)') at=22n
 .meas tran th_s7 find par('v(sp)-v(sn)') at=30n
@@ -74,8 +100,10 @@ xln vhn 0 sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 .meas tran th_e9 find par('v(vhp)-v(vhn)') at=40.15n
 .meas tran th_e11 find par('v(vhp)-v(vhn)') at=48.15n
 
-* A switch that never opens leaves every held value equal to the one before and reads as
-* settled; the held full-scale swing over the source's shows that the hold follows its input.
+* A switch that never conducts leaves every held value equal to the one before and reads
+* as settled; the held full-scale swing over the source's shows that the hold follows its
+* input. A switch that always conducts reads as settled and without pedestal too; it has
+* no hold margin, since TRK never falls.
 .meas tran swing_ratio param='(th_h3-th_h5)/(th_s3-th_s5)'
 .meas tran settle_error_mv param='1000*max(abs(th_h2-th_h3),abs(th_h4-th_h5))'
 .meas tran settle_part_mv param='1000*max(abs(th_h6-th_h7),abs(th_h10-th_h11))'
@@ -83,4 +111,35 @@ xln vhn 0 sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 .meas tran ped_neg_fs_mv param='1000*(th_h5-th_s5)'
 .meas tran ped_zero_mv param='1000*(th_h13-th_s13)'
 .meas tran pedestal_mv param='1000*max(max(max(abs(th_h3-th_s3),abs(th_h5-th_s5)),max(abs(th_h7-th_s7),abs(th_h9-th_s9))),max(abs(th_h11-th_s11),abs(th_h13-th_s13)))'
+.meas tran ped_cm_mv param='1000*(th_c13/2-1)'
 .meas tran droop_mv param='1000*max(max(max(abs(th_e1-th_h1),abs(th_e3-th_h3)),max(abs(th_e5-th_h5),abs(th_e7-th_h7))),max(abs(th_e9-th_h9),abs(th_e11-th_h11)))'
+
+* CLOCK TIMING
+* Read on the sampling edge at 14 ns and the falling edge at 16.2 ns. The track-and-hold
+* has held once TRK is below the switch replica's gate and TRKB, which turns the dummies
+* on, is at 90% of VDD; the first latch strobes once PHA passes its strobe nfet's
+* threshold. A slice flop's master is closed once PHA is below the nfet's threshold and
+* PHB above VDD less the pfet's; the logic launches Q as CLKL crosses half supply.
+.meas tran t_clk when v(clk)={vdd/2} rise=1 td=13.9n
+.meas tran t_pha when v(pha)={vdd/2} rise=1 td=13.9n
+.meas tran t_trk_off when v(trk)=v(vtoff) fall=1 td=13.9n
+.meas tran t_trkb_on when v(trkb)={0.9*vdd} rise=1 td=13.9n
+.meas tran t_strobe when v(pha)=v(vtn) rise=1 td=13.9n
+.meas tran t_phb_fall when v(phb)={vdd/2} fall=1 td=13.9n
+.meas tran t_pha_off when v(pha)=v(vtn) fall=1 td=16.1n
+.meas tran t_phb_off when v(phb)=v(vtp) rise=1 td=16.1n
+.meas tran t_pha_fall when v(pha)={vdd/2} fall=1 td=16.1n
+.meas tran t_phb_rise when v(phb)={vdd/2} rise=1 td=16.1n
+.meas tran t_clkl when v(clkl)={vdd/2} rise=1 td=16.1n
+.meas tran clk_to_pha_ns param='1e9*(t_pha-t_clk)'
+.meas tran hold_margin_ps param='1e12*(t_strobe-max(t_trk_off,t_trkb_on))'
+.meas tran launch_margin_ps param='1e12*(t_clkl-max(t_pha_off,t_phb_off))'
+
+* The phases overlap high at both edges: PHB falls after PHA has risen and rises before
+* PHA falls
+.meas tran overlap_rise_ps param='1e12*(t_phb_fall-t_pha)'
+.meas tran overlap_fall_ps param='1e12*(t_pha_fall-t_phb_rise)'
+
+* POWER
+* Clock and track-and-hold from VDD over three periods; the input sources are not counted
+.meas tran clock_th_power_mw avg par('-1000*v(vdd)*i(vdd)') from=42n to=54n
