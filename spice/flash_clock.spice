@@ -11,15 +11,16 @@ xb2 B1 TRKB VDD VSS flash_clock_inv wn=100 wp=300     ; strong pull-up, 90% with
 
 * FIRST AND THIRD LATCH PHASE
 * Two stages from CLK. The small first stage holds PHA back until TRK and TRKB have
-* settled, by 41 ps at ff, 1.98 V, 85 C, where the strobe threshold is lowest.
-xa1 CLK A1 VDD VSS flash_clock_inv wn=12 wp=24
-xa2 A1 PHA VDD VSS flash_clock_inv wn=100 wp=240      ; 0.9 to 1.2 pF of 31 slices and wire
+* settled, by 39 ps at ff, 1.98 V, 85 C, where the strobe threshold is lowest; the wide
+* second keeps PHA's rise near 150 ps at tt, as steep as the trim steps were set with.
+xa1 CLK A1 VDD VSS flash_clock_inv wn=14 wp=28
+xa2 A1 PHA VDD VSS flash_clock_inv wn=120 wp=300      ; 0.9 to 1.2 pF of 31 slices and wire
 
 * SECOND LATCH PHASE
 * PHB falls only once PHA is high and rises as soon as CLK falls, so the two phases
 * overlap high at both edges and never leave a slice's hold latches both open while the
 * latch behind them precharges. PHA is the late input, on the nfet next to the output.
-xphb PHA CLK PHB VDD VSS flash_clock_nand wn=120 wp=80   ; wide series nfets, PHB's fall closes the second hold latch
+xphb PHA CLK PHB VDD VSS flash_clock_nand wn=120 wp=120  ; wide series nfets, PHB's fall closes the second hold latch
 
 * LOGIC CLOCK
 * Three small stages behind PHA: CLKL rises after PHA has fallen and PHB has risen,

@@ -10,5 +10,5 @@ Fix: CLKL is taken from PHA through three small stages, and PHB rises with CLK's
 ahead of PHA (see the note on the slice phase gap). PHA's fall is then the last edge that
 closes a master, and CLKL follows it by construction. th_settle prints the time from the
 later of PHA below the nfet's threshold and PHB above VDD less the pfet's until CLKL
-crosses half supply as launch_margin_ps: 107 ps at ff, 1.98 V, 85 C and more elsewhere,
+crosses half supply as launch_margin_ps: 108 ps at ff, 1.98 V, 85 C and more elsewhere,
 before the logic's own clock-to-Q.

@@ -13,6 +13,6 @@ to PHB above VDD less the pfet's), against 3 ps in the former clock. No slice be
 run with it.
 
 Fix: PHB is a NAND of PHA and CLK. It falls only once PHA is high and rises as soon as CLK
-falls, before PHA does, so the phases overlap high at both edges: by 32 to 90 ps at CLK's
-rise and 80 to 147 ps at its fall over the corners. The NAND's series nfets are wide
+falls, before PHA does, so the phases overlap high at both edges: by 32 to 85 ps at CLK's
+rise and 99 to 193 ps at its fall over the corners. The NAND's series nfets are wide
 (120 units) because PHB's fall closes the second hold latch.
