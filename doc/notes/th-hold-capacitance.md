@@ -14,7 +14,7 @@ switch and dummy scaled together, worst case at fs, 1.62 V, 85 C:
 | 80/66 | 2.5 pF | 3.58 mV, fails | |
 | 80/66 | 3.0 pF | 7.3 mV, fails | |
 | 100/82 | 2.0 pF | 0.73 mV | 1.2 mV |
-| 100/82 | 2.5 pF | 2.17 mV | 1.4 mV |
+| 100/82 | 2.5 pF | 2.17 mV | 1.5 mV |
 | 100/82 | 2.75 pF | 3.28 mV, fails | |
 | 120/99 | 3.0 pF | 3.38 mV, fails | |
 
