@@ -21,3 +21,20 @@ switch and dummy scaled together, worst case at fs, 1.62 V, 85 C:
 We took 100/82 um at 2 pF, which uses a quarter of the settling budget and would still
 hold th_settling, th_tracking and the pedestal row at 2.5 pF. The switch and dummy
 add about 0.07 mW to the clock's power at tt over 80/66 um.
+
+## Kick in the converter's top
+
+th_settle loads the held nodes with capacitors. We ran the analog top at tt with its 31
+slices, static Q and mid-code trims, +0.3 V at the input, and read the held difference
+against the input's:
+
+| | at the strobe | 0.3 ns after | 0.5 ns after |
+|---|---|---|---|
+| former track-and-hold and clock | -4.8 mV | -8.1 mV | -10.6 mV |
+| 2 pF native track-and-hold, present clock | +2.1 mV | -3.9 mV | -6.2 mV |
+
+The first latches still pull the held difference down by about 8 mV within 0.5 ns of the
+strobe, so the hold capacitance alone does not bring the kick inside 1/8 LSB. With the
+slices' nonlinear input capacitance on the held nodes, the differential transient of the
+switches turning off and the dummies turning on is also not over at the strobe: it read
++2.5 mV at the strobe and +0.8 mV 40 ps later, where th_settle shows 0.2 mV.
