@@ -30,11 +30,12 @@ against the input's:
 
 | | at the strobe | 0.3 ns after | 0.5 ns after |
 |---|---|---|---|
-| former track-and-hold and clock | -4.8 mV | -8.1 mV | -10.6 mV |
-| 2 pF native track-and-hold, present clock | +2.1 mV | -3.9 mV | -6.2 mV |
+| former track-and-hold and clock | -4.3 mV | -7.9 mV | -10.3 mV |
+| 2 pF native track-and-hold, present clock | +1.7 mV | -3.7 mV | -5.9 mV |
 
 The first latches still pull the held difference down by about 8 mV within 0.5 ns of the
-strobe, so the hold capacitance alone does not bring the kick inside 1/8 LSB. With the
+strobe (PHA at 0.6 V), so the hold capacitance alone does not bring the kick inside
+1/8 LSB. With the
 slices' nonlinear input capacitance on the held nodes, the differential transient of the
 switches turning off and the dummies turning on is also not over at the strobe: it read
-+2.5 mV at the strobe and +0.8 mV 40 ps later, where th_settle shows 0.2 mV.
++1.7 mV at the strobe and +0.8 mV 40 ps later, where th_settle shows 0.2 mV.
