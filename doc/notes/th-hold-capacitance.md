@@ -32,10 +32,12 @@ against the input's:
 |---|---|---|---|
 | former track-and-hold and clock | -4.3 mV | -7.9 mV | -10.3 mV |
 | 2 pF native track-and-hold, present clock | +1.7 mV | -3.7 mV | -5.9 mV |
+| the same at 4 pF, once | +1.4 mV | -1.7 mV | -3.1 mV |
 
-The first latches still pull the held difference down by about 8 mV within 0.5 ns of the
-strobe (PHA at 0.6 V), so the hold capacitance alone does not bring the kick inside
-1/8 LSB. With the
-slices' nonlinear input capacitance on the held nodes, the differential transient of the
-switches turning off and the dummies turning on is also not over at the strobe: it read
-+1.7 mV at the strobe and +0.8 mV 40 ps later, where th_settle shows 0.2 mV.
+The strobe is PHA's 0.6 V crossing. The kick falls with the held nodes' whole capacitance
+(1.6, 2.6 and 4.6 pF), and it keeps growing for about 1 ns as the first latches'
+internal nodes fall, so the hold capacitance that settling allows does not bring it
+inside 1/8 LSB alone. With the slices' nonlinear input capacitance on the held nodes,
+the differential transient of the switches turning off and the dummies turning on is
+also not over at the strobe: it read +1.7 mV there and +0.8 mV 40 ps later, where
+th_settle, with capacitors, shows 0.2 mV.
