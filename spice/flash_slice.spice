@@ -124,33 +124,34 @@ xd15 T15 S15 VDD VSS flash_slice_inv
 xdh TH SH VDD VSS flash_slice_inv
 
 * UNITS ON X
-* About 1.3 fF of channel each, one step of about 1/4 LSB. A unit that switches on the
-* lighter node moves the offset more, so the outer steps came out about 8% larger than
-* the middle ones with equal units. Widths grow from 0.500 to 0.535 um in the order the
-* units switch away from mid-code on their own node; twice that grading overshot.
-xc0 S0 X S0 VSS sky130_fd_pr__nfet_01v8 w=0.500 l=0.4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc1 S1 X S1 VSS sky130_fd_pr__nfet_01v8 w=0.505 l=0.4 ad=0.1464 as=0.1464 pd=1.59 ps=1.59
-xc2 S2 X S2 VSS sky130_fd_pr__nfet_01v8 w=0.510 l=0.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
-xc3 S3 X S3 VSS sky130_fd_pr__nfet_01v8 w=0.515 l=0.4 ad=0.1493 as=0.1493 pd=1.61 ps=1.61
-xc4 S4 X S4 VSS sky130_fd_pr__nfet_01v8 w=0.520 l=0.4 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
-xc5 S5 X S5 VSS sky130_fd_pr__nfet_01v8 w=0.525 l=0.4 ad=0.1522 as=0.1522 pd=1.63 ps=1.63
-xc6 S6 X S6 VSS sky130_fd_pr__nfet_01v8 w=0.530 l=0.4 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
-xc7 S7 X S7 VSS sky130_fd_pr__nfet_01v8 w=0.535 l=0.4 ad=0.1552 as=0.1552 pd=1.65 ps=1.65
+* About 1.3 fF of channel each, one step of about 1/4 LSB. The units are lvt: against
+* nfet_01v8 units they take about 6% off the step at the fast hot corners and 3% at ss,
+* 1.62 V, -40 C, which narrows the spread of the step over the corners. A unit
+* that switches on the lighter node moves the offset more, so the widths grow from 0.485
+* to 0.520 um in the order the units switch away from mid-code on their own node.
+xc0 S0 X S0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.485 l=0.4 ad=0.1406 as=0.1406 pd=1.55 ps=1.55
+xc1 S1 X S1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.490 l=0.4 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
+xc2 S2 X S2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.495 l=0.4 ad=0.1435 as=0.1435 pd=1.57 ps=1.57
+xc3 S3 X S3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.500 l=0.4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc4 S4 X S4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.505 l=0.4 ad=0.1464 as=0.1464 pd=1.59 ps=1.59
+xc5 S5 X S5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.510 l=0.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
+xc6 S6 X S6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.515 l=0.4 ad=0.1493 as=0.1493 pd=1.61 ps=1.61
+xc7 S7 X S7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.520 l=0.4 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 
 * UNITS ON Y
-xc8 S8 Y S8 VSS sky130_fd_pr__nfet_01v8 w=0.500 l=0.4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc9 S9 Y S9 VSS sky130_fd_pr__nfet_01v8 w=0.505 l=0.4 ad=0.1464 as=0.1464 pd=1.59 ps=1.59
-xc10 S10 Y S10 VSS sky130_fd_pr__nfet_01v8 w=0.510 l=0.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
-xc11 S11 Y S11 VSS sky130_fd_pr__nfet_01v8 w=0.515 l=0.4 ad=0.1493 as=0.1493 pd=1.61 ps=1.61
-xc12 S12 Y S12 VSS sky130_fd_pr__nfet_01v8 w=0.520 l=0.4 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
-xc13 S13 Y S13 VSS sky130_fd_pr__nfet_01v8 w=0.525 l=0.4 ad=0.1522 as=0.1522 pd=1.63 ps=1.63
-xc14 S14 Y S14 VSS sky130_fd_pr__nfet_01v8 w=0.530 l=0.4 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
-xc15 S15 Y S15 VSS sky130_fd_pr__nfet_01v8 w=0.535 l=0.4 ad=0.1552 as=0.1552 pd=1.65 ps=1.65
+xc8 S8 Y S8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.485 l=0.4 ad=0.1406 as=0.1406 pd=1.55 ps=1.55
+xc9 S9 Y S9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.490 l=0.4 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
+xc10 S10 Y S10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.495 l=0.4 ad=0.1435 as=0.1435 pd=1.57 ps=1.57
+xc11 S11 Y S11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.500 l=0.4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc12 S12 Y S12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.505 l=0.4 ad=0.1464 as=0.1464 pd=1.59 ps=1.59
+xc13 S13 Y S13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.510 l=0.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
+xc14 S14 Y S14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.515 l=0.4 ad=0.1493 as=0.1493 pd=1.61 ps=1.61
+xc15 S15 Y S15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.520 l=0.4 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 
 * HALF UNITS
 * Half the length of a mid-range unit at its width, so the edge capacitance matches
-xchx SH X SH VSS sky130_fd_pr__nfet_01v8 w=0.515 l=0.2 ad=0.149 as=0.149 pd=1.61 ps=1.61
-xchy SH Y SH VSS sky130_fd_pr__nfet_01v8 w=0.515 l=0.2 ad=0.149 as=0.149 pd=1.61 ps=1.61
+xchx SH X SH VSS sky130_fd_pr__nfet_01v8_lvt w=0.500 l=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xchy SH Y SH VSS sky130_fd_pr__nfet_01v8_lvt w=0.500 l=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends flash_slice_trim
 
 
@@ -167,11 +168,14 @@ xgb2s RJ GB2 Q QB VDD VSS flash_slice_tgc
 .ends flash_slice_chop
 
 * Chopper switch, on while EN is high. It passes 0.8 to 1.2 V, where the nfet alone is
-* weak at ss, so both devices are lvt; the lvt pfet's shortest length is 0.35 um. At 1 um the switches let the input gates move with
-* X and Y during integration, which took a sixth of the trim step at the middle slice.
+* weak at ss, so both devices are lvt; the lvt pfet's shortest length is 0.35 um.
+* Through the switch resistance the input gates follow X and Y during integration, which
+* takes a share of the trim step. The share is largest at the middle slice, whose four
+* gates sit at 1.0 V where both devices are weakest, and at 1.62 V, -40 C, ss it left the
+* middle slice's step 11% under the end slices'. 8 um brings that to 6%.
 .subckt flash_slice_tgc A B EN ENB VDD VSS
-xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends flash_slice_tgc
 
 
