@@ -124,34 +124,34 @@ xd15 T15 S15 VDD VSS flash_slice_inv
 xdh TH SH VDD VSS flash_slice_inv
 
 * UNITS ON X
-* About 1.3 fF of channel each, one step of about 1/4 LSB. The units are lvt: against
+* About 1.4 fF of channel each, one step of about 1/4 LSB. The units are lvt: against
 * nfet_01v8 units they take about 6% off the step at the fast hot corners and 3% at ss,
 * 1.62 V, -40 C, which narrows the spread of the step over the corners. A unit
-* that switches on the lighter node moves the offset more, so the widths grow from 0.485
-* to 0.520 um in the order the units switch away from mid-code on their own node.
-xc0 S0 X S0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.485 l=0.4 ad=0.1406 as=0.1406 pd=1.55 ps=1.55
-xc1 S1 X S1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.490 l=0.4 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-xc2 S2 X S2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.495 l=0.4 ad=0.1435 as=0.1435 pd=1.57 ps=1.57
-xc3 S3 X S3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.500 l=0.4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc4 S4 X S4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.505 l=0.4 ad=0.1464 as=0.1464 pd=1.59 ps=1.59
-xc5 S5 X S5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.510 l=0.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
-xc6 S6 X S6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.515 l=0.4 ad=0.1493 as=0.1493 pd=1.61 ps=1.61
-xc7 S7 X S7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.520 l=0.4 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+* that switches on the lighter node moves the offset more, so the widths grow from 0.525
+* to 0.560 um in the order the units switch away from mid-code on their own node.
+xc0 S0 X S0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=0.4 ad=0.1522 as=0.1522 pd=1.63 ps=1.63
+xc1 S1 X S1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.530 l=0.4 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
+xc2 S2 X S2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.535 l=0.4 ad=0.1552 as=0.1552 pd=1.65 ps=1.65
+xc3 S3 X S3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.540 l=0.4 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc4 S4 X S4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.545 l=0.4 ad=0.158 as=0.158 pd=1.67 ps=1.67
+xc5 S5 X S5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.550 l=0.4 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xc6 S6 X S6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.555 l=0.4 ad=0.161 as=0.161 pd=1.69 ps=1.69
+xc7 S7 X S7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.560 l=0.4 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 
 * UNITS ON Y
-xc8 S8 Y S8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.485 l=0.4 ad=0.1406 as=0.1406 pd=1.55 ps=1.55
-xc9 S9 Y S9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.490 l=0.4 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-xc10 S10 Y S10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.495 l=0.4 ad=0.1435 as=0.1435 pd=1.57 ps=1.57
-xc11 S11 Y S11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.500 l=0.4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc12 S12 Y S12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.505 l=0.4 ad=0.1464 as=0.1464 pd=1.59 ps=1.59
-xc13 S13 Y S13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.510 l=0.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
-xc14 S14 Y S14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.515 l=0.4 ad=0.1493 as=0.1493 pd=1.61 ps=1.61
-xc15 S15 Y S15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.520 l=0.4 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xc8 S8 Y S8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=0.4 ad=0.1522 as=0.1522 pd=1.63 ps=1.63
+xc9 S9 Y S9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.530 l=0.4 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
+xc10 S10 Y S10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.535 l=0.4 ad=0.1552 as=0.1552 pd=1.65 ps=1.65
+xc11 S11 Y S11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.540 l=0.4 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc12 S12 Y S12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.545 l=0.4 ad=0.158 as=0.158 pd=1.67 ps=1.67
+xc13 S13 Y S13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.550 l=0.4 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xc14 S14 Y S14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.555 l=0.4 ad=0.161 as=0.161 pd=1.69 ps=1.69
+xc15 S15 Y S15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.560 l=0.4 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 
 * HALF UNITS
 * Half the length of a mid-range unit at its width, so the edge capacitance matches
-xchx SH X SH VSS sky130_fd_pr__nfet_01v8_lvt w=0.500 l=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xchy SH Y SH VSS sky130_fd_pr__nfet_01v8_lvt w=0.500 l=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xchx SH X SH VSS sky130_fd_pr__nfet_01v8_lvt w=0.545 l=0.2 ad=0.158 as=0.158 pd=1.67 ps=1.67
+xchy SH Y SH VSS sky130_fd_pr__nfet_01v8_lvt w=0.545 l=0.2 ad=0.158 as=0.158 pd=1.67 ps=1.67
 .ends flash_slice_trim
 
 
