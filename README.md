@@ -35,13 +35,13 @@ ss_1v62_m40 with high res and cap, ff_1v98_85 with low res and cap).
 | ramp: missing codes, 128 samples | 0 | 0 | 0 | 0 | R1 |
 | ramp: worst code error | 1 LSB | 1 | 1 | 1 | R1 |
 | power (analog, clock, references) | 10 mW at tt | 6.90 | 5.43 | 8.91 | R1 |
-| decision time, worst of j = 1, 16, 31 at -40 / 85 C | 2.0 ns | 1.01 / 1.33 | 1.00 / 1.26 | 1.03 / 1.43 | S1 |
-| wrong decisions | 0 | 0 | 0 | 0 | S1 |
-| trim step, smallest | 6 mV | 7.78 | 6.09 | 8.47 | S1 (tt), L1 |
-| trim step, largest | 9 mV | 8.22 | 7.22 | 8.91 | S1 (tt), L1 |
-| trim range above mid-code | 45 mV | 63.3 | 49.4 | 68.6 | S1 (tt), L1 |
-| trim range below mid-code | 45 mV | 63.3 | 49.5 | 68.6 | S1 (tt), L1 |
-| mid-code trip point, j = 1 / 16 / 31 (budget 1 mV) | | +0.10 / -0.14 / -0.37 | -0.02 / +0.02 / +0.02 | -0.37 / -0.37 / -0.37 | S1 (tt), L1 |
+| decision time from the CLK edge, worst of j = 1, 16, 31 at -40 / 85 C | 2.0 ns | 1.48 / 1.82 | 1.69 / 1.95 | 1.38 / 1.80 | T1 |
+| wrong decisions | 0 | 0 | 0 | 0 | T1 |
+| trim step, smallest | 6 mV | 7.59 | 6.34 | 8.16 | T1 |
+| trim step, largest | 9 mV | 7.97 | 7.03 | 8.59 | T1 |
+| trim range above mid-code | 45 mV | 61.8 | 51.4 | 66.2 | T1 |
+| trim range below mid-code | 45 mV | 61.8 | 51.4 | 66.1 | T1 |
+| mid-code trip point, j = 1 / 16 / 31 (budget 1 mV) | | -0.14 / -0.14 / -0.14 | +0.02 / +0.02 / +0.02 | -0.37 / -0.37 / -0.37 | T1 |
 | track-and-hold settling error | 3.125 mV | 0.023 | 0.92 | 0.011 | S1 |
 | ladder recovery after kickback | 1.5 mV | 0.0023 | 0.028 | 0.00005 | S1 |
 | ladder tap error | 0.1 LSB | 0.087 | 0.078 | 0.098 | S1 |
@@ -58,6 +58,12 @@ Runs:
   with the present ones outside CI.
 - L1: `signoff sim signoff/flash.toml slice_trim --corner NAME` at ss and ff on 2026-12-20,
   schematic, with the tap resistances of the present ladder.
+- T1: `signoff sim signoff/flash.toml slice_trim --corner NAME` and `slice_decide` at the
+  three corners on 2026-12-20, schematic, with the present slice (lvt trim units, 8 um
+  chopper switches); slice_trim also ran at the crossings of `signoff/flash_cross.toml`
+  listed in the note on the trim step over corners. S1 and R1 predate this slice. In a
+  deck of three slices at tt with the chopper swapping every other sample, the 31
+  slices draw 3.33 mW (2.92 mW with the slice of S1), and the bias 0.136 mW.
 - R1: `signoff sim signoff/flash.toml ramp --corner NAME` at the three corners in parallel
   on 2026-12-20, schematic, the 128-cycle ramp with the solver settings of the note on the
   ramp's run time. Every error of 1 LSB is a sample near a threshold toward the ends of
@@ -69,7 +75,7 @@ Runs:
   works in.
 
 The trim steps meet their limits at every corner, but their largest over smallest ratio
-over the corners is 1.46 against the plan's budget of 1.35; it stands in
+over the corners and crossings is 1.38 against the plan's budget of 1.35; it stands in
 `signoff/pending` (see the note on the trim step over corners).
 
 Rows of the model, agreement, logic bench and flow are not built yet; they stand in
