@@ -101,15 +101,16 @@ Smallest to largest step from slice_trim, mV, over all 16 steps of j = 1, 16 and
 | fs_1v98_m40 | 6.47 to 6.78 | 6.66 to 6.97 |
 | ss_1v62_m40_rclow | not run | 6.97 to 7.78 |
 | ff_1v98_85_rchigh | not run | 7.66 to 8.09 |
-| ff_1v98_m40, sf_1v98_m40, fs_1v62_85 | not run | not run |
+| sf_1v98_m40 | not run | 7.16 to 7.59 |
+| ff_1v98_m40, fs_1v62_85 | not run | not run |
 
 ## Status
 
 Attempt 9 is the design. Its steps lie between 6.34 mV (ss, 1.62 V, -40 C, middle
 slice) and 8.78 mV (ff, 1.62 V, 85 C), a largest over smallest step of 1.38 over the
-conditions above against the plan's budget of 1.35. Three crossings (ff_1v98_m40, sf_1v98_m40 and fs_1v62_85) were
-not run with slice_trim for attempt 9. In the exploratory deck their mean steps with
-attempt 7 were 7.1 to 7.7 mV, well inside both ends. Its decision times from
+conditions above against the plan's budget of 1.35. Two crossings (ff_1v98_m40 and fs_1v62_85) were not run with
+slice_trim for attempt 9. In the exploratory deck their mean steps with attempt 7 were
+7.1 to 7.7 mV, well inside both ends. Its decision times from
 the CLK edge at 85 C are 1.95, 1.82 and 1.80 ns at ss, tt and ff, against 1.96 and
 1.83 ns before at ss and tt, and the input pair's overdrive during integration is
 unchanged (Vgs - Vth of 73, 86 and 90 mV at the middle slice).
