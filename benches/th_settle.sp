@@ -39,12 +39,12 @@ rsn sn vinn 50
 xth vinp vinn vhp vhn trk trkb vdd 0 flash_th
 
 * HOLD NODE LOAD
-* Estimate of 31 comparator inputs behind their choppers, 0.35 pF a side, and 640 um of
-* wire along the array
-xlp vhp 0 sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
-xln vhn 0 sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
-cwp vhp 0 128f
-cwn vhn 0 128f
+* 31 slices at 69 fF each, the track-phase AC load of one schematic slice at tt on its
+* input (chopper switch on, 1.0 V), 27 fF of drawn wiring per slice, and 640 um of wire
+* along the array at 0.2 fF/um. The slice load ranges from 54 to 70 fF over the input
+* range and the three corners.
+cslp vhp 0 {31*(69f+27f)+128f}
+csln vhn 0 {31*(69f+27f)+128f}
 
 * THRESHOLDS
 * Diode-connected replicas at 100 nA a square, on a supply of their own so that they stay
@@ -116,9 +116,9 @@ xvtp vtp vtp vddr vddr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 
 * CLOCK TIMING
 * Read on the sampling edge at 14 ns and the falling edge at 16.2 ns. The track-and-hold
-* has held once TRK is below the switch replica's gate and TRKB, which turns the dummies
-* on, is at 90% of VDD; the first latch strobes once PHA passes its strobe nfet's
-* threshold. A slice flop's master is closed once PHA is below the nfet's threshold and
+* has held once TRK is below the native switch replica's gate and TRKB, which turns the
+* pfet switches off and the dummies on, is at 90% of VDD; the first latch strobes once
+* PHA passes its strobe nfet's threshold. A slice flop's master is closed once PHA is below the nfet's threshold and
 * PHB above VDD less the pfet's; the logic launches Q as CLKL crosses half supply.
 .meas tran t_clk when v(clk)={vdd/2} rise=1 td=13.9n
 .meas tran t_pha when v(pha)={vdd/2} rise=1 td=13.9n
