@@ -1,13 +1,16 @@
 .subckt flash_clock CLK TRK TRKB PHA PHB CLKL VDD VSS
 
 * TRACK-AND-HOLD SWITCHES
-* TRK comes straight off CLK, so the switches are off within 65 ps of the edge.
-* TRKB, which turns the dummies on, takes two stages and so rises after TRK has fallen:
-* a dummy that turns on while its switch still conducts draws its charge from the
-* source and cancels nothing.
-xt1 CLK TRK VDD VSS flash_clock_inv wn=48 wp=96       ; 0.28 pF of switch gates and wire
-xb1 CLK B1 VDD VSS flash_clock_inv wn=32 wp=64
-xb2 B1 TRKB VDD VSS flash_clock_inv wn=100 wp=300     ; strong pull-up, 90% within 0.14 ns at ss
+* TRK comes straight off CLK, so the native switches are off within 65 ps of the edge.
+* TRKB, which turns the pfet switches off and then the dummies on, takes two stages and
+* so rises after TRK has fallen: a dummy that turns on while a switch still conducts
+* draws its charge from the source and cancels nothing.
+xt1 CLK TRK VDD VSS flash_clock_inv wn=48 wp=96       ; native switch gates and wire
+* TRKB carries the pfet switches and the native dummies. Its rise is what the strobe
+* waits for, so the last stage has a wide pull-up and a narrow pull-down, which also moves
+* its switching point up and starts the rise earlier.
+xb1 CLK B1 VDD VSS flash_clock_inv wn=48 wp=96
+xb2 B1 TRKB VDD VSS flash_clock_inv wn=80 wp=520
 
 * FIRST AND THIRD LATCH PHASE
 * Two stages from CLK. The small first stage holds PHA back until TRK and TRKB have
