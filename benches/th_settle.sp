@@ -118,8 +118,9 @@ xvtp vtp vtp vddr vddr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 * Read on the sampling edge at 14 ns and the falling edge at 16.2 ns. The track-and-hold
 * has held once TRK is below the native switch replica's gate and TRKB, which turns the
 * pfet switches off and the dummies on, is at 90% of VDD; the first latch strobes once
-* PHA passes its strobe nfet's threshold. A slice flop's master is closed once PHA is below the nfet's threshold and
-* PHB above VDD less the pfet's; the logic launches Q as CLKL crosses half supply.
+* PHA passes its strobe nfet's threshold. A slice flop's master is closed once PHA is
+* below the nfet's threshold and PHB above VDD less the pfet's; the logic launches Q as
+* CLKL crosses half supply.
 .meas tran t_clk when v(clk)={vdd/2} rise=1 td=13.9n
 .meas tran t_pha when v(pha)={vdd/2} rise=1 td=13.9n
 .meas tran t_trk_off when v(trk)=v(vtoff) fall=1 td=13.9n
