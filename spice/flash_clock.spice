@@ -14,7 +14,7 @@ xb2 B1 TRKB VDD VSS flash_clock_inv wn=80 wp=520
 
 * FIRST AND THIRD LATCH PHASE
 * Two stages from CLK. The small first stage holds PHA back until TRK and TRKB have
-* settled, by 39 ps at ff, 1.98 V, 85 C, where the strobe threshold is lowest; the wide
+* settled, by 43 ps at ff, 1.98 V, 85 C, where the strobe threshold is lowest; the wide
 * second keeps PHA's rise near 150 ps at tt, as steep as the trim steps were set with.
 xa1 CLK A1 VDD VSS flash_clock_inv wn=14 wp=28
 xa2 A1 PHA VDD VSS flash_clock_inv wn=120 wp=300      ; 0.9 to 1.2 pF of 31 slices and wire
