@@ -37,9 +37,14 @@ the decision pays for there. With either sizing the mid-code trip points at ff m
 
 | corner | CLK to PHA (ns) | hold before strobe (ps) |
 |---|---|---|
-| tt, 1.80 V, 27 C | 0.187 | 59 |
-| ss, 1.62 V, -40 C | 0.241 | 93 |
-| ff, 1.98 V, 85 C | 0.156 | 39 |
+| tt, 1.80 V, 27 C | 0.187 | 62 |
+| ss, 1.62 V, -40 C | 0.242 | 97 |
+| ff, 1.98 V, 85 C | 0.157 | 43 |
+
+These are from `signoff sim signoff/flash.toml th_settle --corner
+tt_1v80_27,ss_1v62_m40,ff_1v98_85` on 2026-12-21, with the transmission-gate
+track-and-hold and the TRKB driver of the note on the hold margin with pfet switches
+(59, 93 and 39 ps before them).
 
 th_settle prints both figures at every corner as clk_to_pha_ns and hold_margin_ps, with
 31 slices at their own charge per edge (26 fF on PHA at ff). A lighter PHA strobes
