@@ -60,6 +60,9 @@ conditions on the same date:
 
 ## Earlier cells
 
+The figures below were taken with th_settle's former hold-node load of 0.35 pF and 128 fF
+a side (see the note on the stale hold-node load).
+
 ### lvt transmission gate, ideal clocks
 
 A plain transmission gate left 63 to 86 mV on the held value at full scale, a 16 to
