@@ -102,3 +102,90 @@ built yet and stands in ``signoff/pending``.
      - Covered: ``tb_idle``, with one strict check as a listed miss (moves of
        comparator 16 inside the window's memory). The long idle case of
        ``logic_bench`` waits.
+
+Review of the working converter
+-------------------------------
+
+The converter, once it converted on transistors at the three locked corners, was read
+again against its own figures. The findings keep the numbers of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - With a DC input at comparator 31's threshold the held difference VHP - VHN
+       fell by 4.6 to 6.3 mV within 0.3 ns of the strobe: each steered input
+       device's drain falls and pulls its gate through Cgd. The same for either
+       chopper state, so calibration cannot remove it.
+     - serious
+     - Neutralisers of 2.5 um (from 1 um) on the opposite internal node turn the
+       step into common mode; the track-and-hold's capacitance with the slices'
+       own input is 3.3 pF a side. See the note on the held-input kick.
+     - Covered: row ``kick`` (``ramp.kick_mv``, five DC levels after the ramp,
+       1/8 LSB) at every corner on the drawn slice. The model's kick by input
+       waits for the model.
+   * - 13
+     - The trim step left its 6 to 9 mV window at a crossing (9.09 mV at ff,
+       1.62 V, 85 C); spread 1.49 over the conditions.
+     - serious
+     - lvt trim units graded by position, half units, wide chopper switches;
+       re-centred on the drawn slice. The ratio over corners and crossings stays
+       above the plan's 1.35 (see the note on the trim step over corners).
+     - Covered: ``slice_trim`` rows at every corner; ``trim_step_max`` at ff,
+       1.62 V, 85 C in ``signoff/flash_cross.toml``; ``make crossings``. The
+       ratio is on ``signoff/pending``.
+   * - 14
+     - th_settle drove the switches from ideal clocks; with flash_clock's own TRK
+       and TRKB the pedestal reached -11.3 mV.
+     - serious
+     - th_settle is driven by flash_clock. The track-and-hold is a CMOS
+       transmission gate (native nfet and pfet) with one native dummy; TRKB's
+       driver was resized for the hold margin.
+     - Covered: ``th_settling``, ``th_tracking``, ``th_pedestal`` and
+       ``th_hold_margin`` at every corner, and the crossings' rows in
+       ``signoff/flash_cross.toml``.
+   * - 15
+     - The decision time was read from each stage's strobe, not from the clock
+       edge.
+     - serious
+     - The locked ``decide_time`` measures from the CLK edge at flash_clock's
+       input, with the end slices' inputs about their own trip points; flash_clock
+       reaches PHA in two stages.
+     - Covered: ``decide_time`` and ``decide_errors`` at every corner on the
+       drawn slice.
+   * - 16
+     - CLKL rose 9 to 30 ps before PHB closed the slice flop's master.
+     - moderate
+     - CLKL is taken from PHA through three stages, after PHB.
+     - Covered: ``clock_launch_margin`` (at least 50 ps) at every corner and at
+       the crossings in ``signoff/flash_cross.toml``. The flow's hold constraint
+       waits for the flow.
+   * - 17
+     - The ramp's reltol 3e-3 and trtol 7 turned a decision 3.1 mV from a
+       threshold.
+     - moderate
+     - A 32-sample record of the ramp under CI's settings and under reltol 1e-3,
+       trtol 1 and a 10 ps largest step, codes compared.
+     - ``make solver`` (``signoff/studies/solver.toml``), outside CI; figures in
+       the README.
+   * - 18
+     - flash_logic carries WINDOW_EN and CHOP_LAT for its unit benches.
+     - moderate
+     - Waits for the logic bench.
+     - Waits: ``logic_bench``.
+   * - 19
+     - The logic is co-simulated in Icarus, not Verilator.
+     - moderate
+     - Waits for the logic bench.
+     - Waits: ``logic_bench``.
+   * - 20
+     - The idle window's memory still lets a trim walk.
+     - moderate
+     - Waits for the logic bench.
+     - Waits: ``logic_bench``; ``tb_idle``'s strict check is a listed miss.
