@@ -4,7 +4,7 @@
 # SIZES THAT ARE STILL MOVING
 # Total widths, as in spice/flash_slice.spice; each device is split into fingers of width/fingers.
 set in_w 4;     set in_l 0.35;  set in_f 2     ;# input pairs xa1 xa2 xb1 xb2
-set nt_w 1;     set nt_l 0.35                  ;# neutralisation xna* xnb*
+set nt_w 2.5;   set nt_l 0.35;  set nt_f 2     ;# neutralisation xna* xnb*
 set ca_w 4;     set ca_l 0.15;  set ca_f 2     ;# tail cascodes xca xcb
 set ta_w 4;     set ta_l 0.15;  set ta_f 2     ;# tail switches xta xtb
 set rn_w 1;     set rn_l 0.15                  ;# regeneration nfets xn3 xn4
@@ -12,19 +12,19 @@ set rp_w 1;     set rp_l 0.15                  ;# regeneration pfets xp5 xp6
 set px_w 1.5;   set px_l 0.15                  ;# precharge of X and Y
 set po_w 1;     set po_l 0.15                  ;# precharge of OUTP and OUTN
 set ld_w 0.42;  set ld_l 0.15                  ;# late discharge xdx xdy xsx xsy
-set trim_w {0.500 0.505 0.510 0.515 0.520 0.525 0.530 0.535}
+set trim_w {0.525 0.530 0.535 0.540 0.545 0.550 0.555 0.560}
 set trim_l 0.4
-set half_w 0.515; set half_l 0.2
-set chop_wn 4;  set chop_ln 0.15               ;# chopper switch nfet, lvt
-set chop_wp 4;  set chop_lp 0.35               ;# chopper switch pfet, lvt
-set chop_f 2
+set half_w 0.545; set half_l 0.2
+set chop_wn 8;  set chop_ln 0.15               ;# chopper switch nfet, lvt
+set chop_wp 8;  set chop_lp 0.35               ;# chopper switch pfet, lvt
+set chop_f 4
 
 # Each finger must fit its band; more fingers, not wider ones, when a size grows.
 foreach {what w f} [list input $in_w $in_f cascode $ca_w $ca_f switch $ta_w $ta_f \
         "chopper nfet" $chop_wn $chop_f "chopper pfet" $chop_wp $chop_f] {
     if {double($w) / $f > 2.0} {error "$what fingers of [expr {double($w) / $f}] um: at most 2 um, add fingers"}
 }
-if {$rn_w > 1.5 || $ld_w > 1.0 || $nt_w > 1.0 || $px_w > 2.0 || [lindex [lsort -real $trim_w] end] > 0.6} {
+if {$rn_w > 1.5 || $ld_w > 1.0 || double($nt_w) / $nt_f > 1.25 || $px_w > 2.0 || [lindex [lsort -real $trim_w] end] > 0.6} {
     error "a first-latch or trim device is too wide for its place in the rows"
 }
 
@@ -41,7 +41,7 @@ set pitch 20.0
 set axis 10.0
 set vss_top 0.36        ;# VSS rail on the slice's edge, shared with the next slice
 set vdd_bot 9.64        ;# VDD rail on the axis
-set well_bot 5.7
+set well_bot 5.9
 set yl1 0.75            ;# tracks below the nfets
 set yl2 1.17
 set ynb 1.8             ;# nfet diffusions start here
@@ -334,19 +334,16 @@ vw m3 $x_qb $yl2 [expr {$pitch - $yl2}] 0.34
 
 # Chopper inputs. The tracks of the two halves are mirror images and each reaches both
 # vertical lines of its pair, so a net and its partner differ only in which line they use.
-set a_ga2d [lindex [dict get $ga2d a] 0]
-set a_ga2s [lindex [dict get $ga2s a] 0]
+set a_ga2s [lindex [dict get $ga2s a] end]
 set a_ga1d [lindex [dict get $ga1d a] 0]
-set a_ga1s [lindex [dict get $ga1s a] 0]
+set a_ga1s [lindex [dict get $ga1s a] end]
 both {
     hw m2 $ycross 0 $x_u2
     hw m2 $ycross2 $x_u1 $a_ga2s
     hw m2 $ycross $a_ga1d $x_v2
     hw m2 $ycross2 $x_v1 $a_ga1s
-    via1 $a_ga2d $ycross
-    via1 $a_ga2s $ycross2
-    via1 $a_ga1d $ycross
-    via1 $a_ga1s $ycross2
+    foreach sw [list $ga2d $ga1d] {foreach x [dict get $sw a] {via1 $x $ycross}}
+    foreach sw [list $ga2s $ga1s] {foreach x [dict get $sw a] {via1 $x $ycross2}}
 }
 proc climb {x y1 y2} {
     global flip
@@ -385,8 +382,8 @@ set y_vbn 4.34
 set y_phat 4.76         ;# strobe into the tails
 set y_ntop 5.3          ;# regeneration, late discharge and buffer nfets end here, near their pfets
 set y_donex 5.66
-set y_ga2 5.8
-set y_gb1 6.22
+set y_ga2 6.4
+set y_gb1 6.82
 set y_pha 6.14          ;# strobe into the latch
 set y_outp 6.08         ;# OUTP into the regeneration column
 set y_outn 6.92
@@ -411,20 +408,24 @@ proc dummy {x} {
     vw li [gx $d 0] 0.21 [dict get $d pb] 0.17
     return $d
 }
-proc neutral {xc ytop} {
-    # over an X contact of the pairs: drain and source joined under the channel and down
-    # to that contact's strip; the gate pin goes up to ytop
-    global nt_w nt_l y_nt
-    set d [fet sky130_fd_pr__nfet_01v8_lvt $nt_w $nt_l $xc $y_nt b]
-    foreach k {0 1} {vw m1 [cx $d $k] 3.95 $y_nt 0.23}
-    rect m1 [expr {[cx $d 0] - 0.115}] 3.95 [expr {[cx $d 1] + 0.115}] 4.18
-    vw m1 $xc 3.7 4.18 0.23
-    return [npin $d $ytop]
+proc neutral {x} {
+    # one diffusion over the pairs, fingers a b b a (a = xna2 on GA2, b = xnb1 on GB1), every
+    # contact on X: straight down to the pairs' X contacts, the others over a strip under
+    # the channel; the gate pads rise to their tracks
+    global nt_w nt_l nt_f y_nt y_ga2 y_gb1
+    set nf [expr {2 * $nt_f}]
+    set d [fet sky130_fd_pr__nfet_01v8_lvt [expr {double($nt_w) / $nt_f}] $nt_l $x $y_nt b nf $nf viagate 100]
+    for {set k 0} {$k <= $nf} {incr k} {vw m1 [cx $d $k] 3.95 $y_nt 0.23}
+    rect m1 [expr {[cx $d 0] - 0.115}] 3.95 [expr {[cx $d end] + 0.115}] 4.18
+    for {set k 0} {$k < $nf} {incr k} {
+        if {$k % 4 == 0 || $k % 4 == 3} {ppad $d $y_ga2 $k} else {ppad $d $y_gb1 $k}
+    }
+    return $d
 }
 proc trimcap {x w l} {
     # capacitor with its gate pad down to X, drain and source joined over the channel
     global ynb y_trx
-    set c [fet sky130_fd_pr__nfet_01v8 $w $l $x $ynb b topc 0 botc 1 viagate 100]
+    set c [fet sky130_fd_pr__nfet_01v8_lvt $w $l $x $ynb b topc 0 botc 1 viagate 100]
     foreach k {0 1} {vw m1 [cx $c $k] $ynb 2.78 0.23}
     rect m1 [expr {[cx $c 0] - 0.115}] 2.55 [expr {[cx $c 1] + 0.115}] 2.78
     npad $c $y_trx
@@ -576,11 +577,11 @@ both {
     hw m2 $y_sa $sa_first $sa_last
     hw m2 $y_sb $x_sa [lindex $sb end]
 
-    # neutralisation: xna2 (GA2) over the first X contact, xnb1 (GB1) over the last
-    set pin_na [neutral [lindex $xs 0] [expr {$y_ga2 + 0.16}]]
-    set pin_nb [neutral [lindex $xs end] [expr {$y_gb1 + 0.16}]]
-    via1 $pin_na $y_ga2
-    via1 $pin_nb $y_gb1
+    # neutralisation over the pairs, its contacts on theirs
+    set nt [neutral $x_ab]
+    foreach x $xs {vw m1 $x 3.7 4.18 0.23}
+    set pin_na [gx $nt [expr {2 * $nt_f - 1}]]
+    set pin_nb [gx $nt [expr {2 * $nt_f - 2}]]
 
     # column A: xn3 under xp5, gates on OUTP by one pin from pad to pad, drains on OUTN
     set n3 [fet sky130_fd_pr__nfet_01v8 $rn_w $rn_l $x_la $y_ntop t]
@@ -953,6 +954,9 @@ both {
 }
 rect m1 0 $vdd_bot $xmax [expr {$pitch - $vdd_bot}]
 rect nwell 0 $well_bot $xmax [expr {$pitch - $well_bot}]
+# The generator's wells of the 2 um chopper pfets reach below well_bot; over the chopper
+# the well goes down to 5.7 so that they merge with it instead of leaving 0.96 um gaps.
+rect nwell 0 5.7 $chop_end [expr {$pitch - 5.7}]
 tap n 0.4 [expr {$xmax - 0.4}] $axis
 rect mcon 0.4 [expr {$axis - 0.085}] [expr {$xmax - 0.4}] [expr {$axis + 0.085}]
 foreach x [list 0.35 [expr {$xmax - 1.05}]] {

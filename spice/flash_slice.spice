@@ -55,12 +55,14 @@ xb2 X GB2 SB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 
 
 * NEUTRALISATION
 * Devices on the opposite node, drain tied to source, give each gate a share of the other
-* node's fall. A quarter of the input width: half width cost a quarter of the trim step
-* at ss, since they load X and Y once they turn on.
-xna1 Y GA1 Y VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna2 X GA2 X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb1 X GB1 X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb2 Y GB2 Y VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* node's fall. The winning device's drain falls first and pulls its gate down through Cgd;
+* the neutraliser of the other held input sits on that node and takes the same step, so
+* the kick on the held input becomes common-mode. 2.5 um balances it at tt, ss and ff
+* (1 um left -7.5 mV on VHP - VHN, 3 um overshot to +3 mV at tt).
+xna1 Y GA1 Y VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xna2 X GA2 X VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnb1 X GB1 X VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnb2 Y GB2 Y VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * TAIL CASCODES AND SWITCHES
 * Same size as the bias replica, so each pair carries the replica current
