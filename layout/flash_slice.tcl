@@ -5,8 +5,8 @@
 # Total widths, as in spice/flash_slice.spice; each device is split into fingers of width/fingers.
 set in_w 4;     set in_l 0.35;  set in_f 2     ;# input pairs xa1 xa2 xb1 xb2
 set nt_w 2.5;   set nt_l 0.35;  set nt_f 2     ;# neutralisation xna* xnb*
-set ca_w 4;     set ca_l 0.15;  set ca_f 2     ;# tail cascodes xca xcb
-set ta_w 4;     set ta_l 0.15;  set ta_f 2     ;# tail switches xta xtb
+set ca_w 8;     set ca_l 0.15;  set ca_f 4     ;# tail cascodes xca xcb
+set ta_w 8;     set ta_l 0.15;  set ta_f 4     ;# tail switches xta xtb
 set rn_w 1;     set rn_l 0.15                  ;# regeneration nfets xn3 xn4
 set rp_w 1;     set rp_l 0.15                  ;# regeneration pfets xp5 xp6
 set px_w 1.5;   set px_l 0.15                  ;# precharge of X and Y
@@ -86,6 +86,11 @@ proc via2 {x y} {
     rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
 proc via12 {x y} {via1 $x $y; via2 $x $y}
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.19}] [expr {$x + 0.17}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
 proc tap {kind x1 x2 y} {
     # A row of substrate or well contacts on li, 0.17 um high, as sky130::subconn_draw draws them.
     if {$kind eq "p"} {set c psc; set d psd} else {set c nsc; set d nsd}
@@ -265,6 +270,7 @@ cellname create flash_slice
 load flash_slice
 box values 0 0 0 0
 
+set w_clk 0.14          ;# clocked tracks: narrow, to keep their neighbours apart
 set ycross 4.4          ;# chopper inputs, on the A strips
 set ycross2 4.82
 set yga1 2.4            ;# chopper outputs, on the B strips
@@ -322,7 +328,7 @@ both {
     set ga1d [tgc $x_ga1d $yl2 $yu1]
     set ga1s [tgc $x_ga1s $yl1 $yu2]
     set chop_end [expr {[dict get $ga1s x2] + 0.6}]
-    foreach y [list $yl1 $yl2 $yu1 $yu2] {hw m2 $y [expr {$x_ga2d - 0.2}] [expr {$chop_end - 0.2}]}
+    foreach y [list $yl1 $yl2 $yu1 $yu2] {hw m2 $y [expr {$x_ga2d - 0.2}] [expr {$chop_end - 0.2}] $w_clk}
     foreach y [list $yl1 $yu1] {via2 $x_q $y}
     foreach y [list $yl2 $yu2] {via2 $x_qb $y}
     foreach x [concat [dict get $ga2d b] [dict get $ga2s b]] {via1 $x $yga2}
@@ -460,7 +466,7 @@ set x_vbn [expr {$tail_end + 0.2}]
 set x_pj [expr {$x_vbn + 0.7}]
 set x_sa [expr {$x_pj + 1.5}]
 set x_sb [expr {$x_sa + 2.0}]
-set x_ring1 [expr {$x_sb + 1.5}]
+set x_ring1 [expr {$x_sb + 2.1}]   ;# SB's climb over 8 um from that of OUTN, as for the strobe
 set x_dl [expr {$x_ring1 + 0.9}]
 set in_nf [expr {2 * $in_f}]
 set in_p [expr {$in_l + 0.29}]
@@ -476,6 +482,10 @@ set x_xj [expr {$x_ld + 0.9}]
 set x_vl [expr {$x_xj + 0.7}]
 set trim_pitch [expr {max(1.25, max($trim_l, $half_l) + 0.85)}]
 set x_trim [expr {$x_vl + 0.85}]
+# The strobe climbs to the axis over the trim units, more than the extraction's 8 um halo
+# from the climbs of OUTN and OUTP: the nearer climb shields the other, so a strobe line
+# within the halo couples into one output only (0.1 fF at 4.7 um, 0.25 fF at 2 um).
+set x_pc [expr {$x_trim + 3.5 * $trim_pitch}]
 set x_half [expr {$x_trim + [llength $trim_w] * $trim_pitch}]
 set x_vr [expr {$x_half + 0.85}]
 set x_shc [expr {$x_vr + 0.7}]
@@ -642,7 +652,7 @@ both {
 
     # strobe: tails and latch columns from the track over the pfets
     foreach p [list $pin_b $pin_c] {via1 $p $y_pha}
-    hw m2 $y_pha $pin_b $pin_c
+    hw m2 $y_pha $pin_b $x_pc
     foreach x [list $outn $on_c [dict get $bd a]] {via1 $x $y_outn}
     hw m2 $y_outn $x_c7 [dict get $bd a]
     via1 $pin_a $y_outp
@@ -655,9 +665,9 @@ both {
     vw m1 $x_dj [expr {$y_done - 0.16}] [expr {$yu2 + 0.16}] 0.26
     via1 $x_dj $y_done
 }
-foreach x [list $x_pj $pin_c] y [list $y_phat $y_pha] {
-    climb $x $y $yu1
-    climb $x [expr {$top - $yu1}] [expr {$top - $y}]
+foreach x [list $x_pj $x_pc] y [list $y_phat $y_pha] {
+    climb $x $y [expr {$top - $y}]
+    via2 $x $axis
 }
 
 # CROSSINGS OF THE AXIS
@@ -813,8 +823,7 @@ set x_cr3 [expr {$x_l3 + 2.65}]
 set x_end [expr {$x_l3 + 9.4}]
 
 both {
-    foreach y [list $yl1 $yl2 $yu1 $yu2] {hw m2 $y [expr {$x_phb - 0.2}] [expr {$x_l3 + 7.2}]}
-    hw m2 $yu1 $x_pj $x_phb
+    foreach y [list $yl1 $yl2 $yu1 $yu2] {hw m2 $y [expr {$x_phb - 0.2}] [expr {$x_l3 + 7.2}] $w_clk}
     foreach y [list $yl1 $yu1] {via2 $x_phal $y}
     foreach y [list $yl2 $yu2] {via2 $x_phb $y}
     set h1 [dtg $x_h $yl1 $yu2]
@@ -825,6 +834,10 @@ foreach x [list $x_phb $x_phal] net {PHB PHA} {
     pin_label $net m3 $x 0.3 1
 }
 both {hw m2 $y_done $x_dj [dict get $h1 a]}
+
+# PHA to the first latch: one track on the axis, equally far from both halves
+hw m2 $axis $x_pj $x_phal $w_clk
+via2 $x_phal $axis
 
 # lower half: second latch and its buffers, second hold switches, third latch
 set flip 0
@@ -919,15 +932,18 @@ via2 $x_cr3 3.66
 pin_label DOUT m1 [dict get $do2 y] 5.0 1
 
 # Q and QB to the chopper, on either side of the axis
-foreach inv_q [list $f8 $f9] y_axis [list [expr {$axis - 0.36}] [expr {$axis + 0.36}]] x_line [list $x_q $x_qb] {
+# Q and QB to the chopper on met4, 4.8 um apart: they switch against each other at every
+# change of the chopper state
+foreach inv_q [list $f8 $f9] y4 [list [expr {$pitch - 7.6}] 7.6] x_line [list $x_q $x_qb] {
     set flip 1
     via1 [dict get $inv_q y] 7.6
     via2 [dict get $inv_q y] 7.6
     set flip 0
-    vw m3 [dict get $inv_q y] $y_axis [expr {$pitch - 7.6}] 0.34
-    via2 [dict get $inv_q y] $y_axis
-    via2 $x_line $y_axis
-    hw m2 $y_axis $x_line [dict get $inv_q y]
+    vw m3 [dict get $inv_q y] $y4 [expr {$pitch - 7.6}] 0.34
+    vw m3 [dict get $inv_q y] [expr {$pitch - 8.0}] [expr {$pitch - 7.2}] 0.34
+    via3 [dict get $inv_q y] $y4
+    via3 $x_line $y4
+    hw m4 $y4 $x_line [dict get $inv_q y] 0.3
 }
 set flip 0
 vw m3 $x_cr1 3.66 [expr {$pitch - 3.66}] 0.34

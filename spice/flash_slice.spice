@@ -65,11 +65,13 @@ xnb1 X GB1 X VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5
 xnb2 Y GB2 Y VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * TAIL CASCODES AND SWITCHES
-* Same size as the bias replica, so each pair carries the replica current
-xca SA VBN TA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcb SB VBN TB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xta TA STB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; under 20 mV across it at the tail current
-xtb TB STB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; as xta, for pair B
+* Twice the bias replica, so each pair carries about twice the replica current. At the
+* replica's own size the drawn slice, with about 8 fF of wiring on X and on Y, had not
+* decided 2 ns after the CLK edge at tt, 85 C.
+xca SA VBN TA VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcb SB VBN TB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xta TA STB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; under 20 mV across it at the tail current
+xtb TB STB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; as xta, for pair B
 
 * REGENERATION
 * Minimum-length 1 um pairs, a quarter of the input width: they add little to OUTP and
