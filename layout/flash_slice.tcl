@@ -12,9 +12,9 @@ set rp_w 1;     set rp_l 0.15                  ;# regeneration pfets xp5 xp6
 set px_w 1.5;   set px_l 0.15                  ;# precharge of X and Y
 set po_w 1;     set po_l 0.15                  ;# precharge of OUTP and OUTN
 set ld_w 0.42;  set ld_l 0.15                  ;# late discharge xdx xdy xsx xsy
-set trim_w {0.525 0.530 0.535 0.540 0.545 0.550 0.555 0.560}
-set trim_l 0.4
-set half_w 0.545; set half_l 0.2
+set trim_w {0.565 0.570 0.575 0.580 0.585 0.590 0.595 0.600}
+set trim_l 0.54
+set half_w 0.585; set half_l 0.27
 set chop_wn 8;  set chop_ln 0.15               ;# chopper switch nfet, lvt
 set chop_wp 8;  set chop_lp 0.35               ;# chopper switch pfet, lvt
 set chop_f 4
@@ -382,7 +382,7 @@ set y_sa 1.98
 set y_sb 2.4            ;# and TA in the tails
 set y_x 3.24
 set y_dvss 3.21         ;# sources of the trim drivers, on a VSS track under the units
-set y_drv 3.0           ;# trim drivers' nfets start here
+set y_drv 3.1           ;# trim drivers' nfets start here, 0.38 um of implant gap over 0.6 um units
 set y_nt 4.3            ;# neutralisation, over the input pairs
 set y_vbn 4.34
 set y_phat 4.76         ;# strobe into the tails
@@ -812,8 +812,8 @@ proc nand2 {x} {
 # devices, PHB outside them.
 set x_dig [expr {$x_dh + 0.8}]
 set x_phb [expr {$x_dig + 0.2}]
-set x_phal [expr {$x_phb + 0.7}]
-set x_h [expr {$x_phal + 1.0}]
+set x_phal [expr {$x_phb - 1.4}]   ;# PHA's line apart from PHB's: they switch against each other
+set x_h [expr {$x_phb + 1.7}]
 set x_l2 [expr {$x_h + 1.0}]
 set x_l3 [expr {$x_l2 + 10.0}]
 set x_cr1 [expr {$x_l2 - 0.5}]
@@ -823,7 +823,8 @@ set x_cr3 [expr {$x_l3 + 2.65}]
 set x_end [expr {$x_l3 + 9.4}]
 
 both {
-    foreach y [list $yl1 $yl2 $yu1 $yu2] {hw m2 $y [expr {$x_phb - 0.2}] [expr {$x_l3 + 7.2}] $w_clk}
+    foreach y [list $yl1 $yu1] {hw m2 $y [expr {$x_phal - 0.2}] [expr {$x_l3 + 7.2}] $w_clk}
+    foreach y [list $yl2 $yu2] {hw m2 $y [expr {$x_phb - 0.2}] [expr {$x_l3 + 7.2}] $w_clk}
     foreach y [list $yl1 $yu1] {via2 $x_phal $y}
     foreach y [list $yl2 $yu2] {via2 $x_phb $y}
     set h1 [dtg $x_h $yl1 $yu2]

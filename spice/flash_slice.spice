@@ -133,29 +133,29 @@ xdh TH SH VDD VSS flash_slice_inv
 * 1.62 V, -40 C, which narrows the spread of the step over the corners. A unit
 * that switches on the lighter node moves the offset more, so the widths grow from 0.525
 * to 0.560 um in the order the units switch away from mid-code on their own node.
-xc0 S0 X S0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=0.4 ad=0.1522 as=0.1522 pd=1.63 ps=1.63
-xc1 S1 X S1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.530 l=0.4 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
-xc2 S2 X S2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.535 l=0.4 ad=0.1552 as=0.1552 pd=1.65 ps=1.65
-xc3 S3 X S3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.540 l=0.4 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc4 S4 X S4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.545 l=0.4 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc5 S5 X S5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.550 l=0.4 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xc6 S6 X S6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.555 l=0.4 ad=0.161 as=0.161 pd=1.69 ps=1.69
-xc7 S7 X S7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.560 l=0.4 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+xc0 S0 X S0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.565 l=0.54 ad=0.16385 as=0.16385 pd=1.71 ps=1.71
+xc1 S1 X S1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.570 l=0.54 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xc2 S2 X S2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.575 l=0.54 ad=0.16675 as=0.16675 pd=1.73 ps=1.73
+xc3 S3 X S3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.580 l=0.54 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xc4 S4 X S4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.585 l=0.54 ad=0.16965 as=0.16965 pd=1.75 ps=1.75
+xc5 S5 X S5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.590 l=0.54 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xc6 S6 X S6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.595 l=0.54 ad=0.17255 as=0.17255 pd=1.77 ps=1.77
+xc7 S7 X S7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.600 l=0.54 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * UNITS ON Y
-xc8 S8 Y S8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=0.4 ad=0.1522 as=0.1522 pd=1.63 ps=1.63
-xc9 S9 Y S9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.530 l=0.4 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
-xc10 S10 Y S10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.535 l=0.4 ad=0.1552 as=0.1552 pd=1.65 ps=1.65
-xc11 S11 Y S11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.540 l=0.4 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc12 S12 Y S12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.545 l=0.4 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc13 S13 Y S13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.550 l=0.4 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xc14 S14 Y S14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.555 l=0.4 ad=0.161 as=0.161 pd=1.69 ps=1.69
-xc15 S15 Y S15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.560 l=0.4 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+xc8 S8 Y S8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.565 l=0.54 ad=0.16385 as=0.16385 pd=1.71 ps=1.71
+xc9 S9 Y S9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.570 l=0.54 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xc10 S10 Y S10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.575 l=0.54 ad=0.16675 as=0.16675 pd=1.73 ps=1.73
+xc11 S11 Y S11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.580 l=0.54 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xc12 S12 Y S12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.585 l=0.54 ad=0.16965 as=0.16965 pd=1.75 ps=1.75
+xc13 S13 Y S13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.590 l=0.54 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xc14 S14 Y S14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.595 l=0.54 ad=0.17255 as=0.17255 pd=1.77 ps=1.77
+xc15 S15 Y S15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.600 l=0.54 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * HALF UNITS
 * Half the length of a mid-range unit at its width, so the edge capacitance matches
-xchx SH X SH VSS sky130_fd_pr__nfet_01v8_lvt w=0.545 l=0.2 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xchy SH Y SH VSS sky130_fd_pr__nfet_01v8_lvt w=0.545 l=0.2 ad=0.158 as=0.158 pd=1.67 ps=1.67
+xchx SH X SH VSS sky130_fd_pr__nfet_01v8_lvt w=0.585 l=0.27 ad=0.16965 as=0.16965 pd=1.75 ps=1.75
+xchy SH Y SH VSS sky130_fd_pr__nfet_01v8_lvt w=0.585 l=0.27 ad=0.16965 as=0.16965 pd=1.75 ps=1.75
 .ends flash_slice_trim
 
 
