@@ -128,11 +128,13 @@ xd15 T15 S15 VDD VSS flash_slice_inv
 xdh TH SH VDD VSS flash_slice_inv
 
 * UNITS ON X
-* About 1.4 fF of channel each, one step of about 1/4 LSB. The units are lvt: against
-* nfet_01v8 units they take about 6% off the step at the fast hot corners and 3% at ss,
-* 1.62 V, -40 C, which narrows the spread of the step over the corners. A unit
-* that switches on the lighter node moves the offset more, so the widths grow from 0.525
-* to 0.560 um in the order the units switch away from mid-code on their own node.
+* About 2 fF of channel each, one step of about 1/4 LSB on the drawn slice, whose X and Y
+* carry about 9 fF of wiring each: 0.4 um long units gave 4.6 mV steps there at ss, 1.62 V,
+* -40 C. The units are lvt: against nfet_01v8 units they take about 6% off the step at
+* the fast hot corners and 3% at ss, 1.62 V, -40 C, which narrows the spread of the step
+* over the corners. A unit that switches on the lighter node moves the offset more, so
+* the widths grow from 0.565 to 0.600 um in the order the units switch away from mid-code
+* on their own node.
 xc0 S0 X S0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.565 l=0.54 ad=0.16385 as=0.16385 pd=1.71 ps=1.71
 xc1 S1 X S1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.570 l=0.54 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
 xc2 S2 X S2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.575 l=0.54 ad=0.16675 as=0.16675 pd=1.73 ps=1.73
