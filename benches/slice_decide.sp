@@ -24,9 +24,14 @@ vpat pat 0 pwl(0 -0.4 4.9n -0.4 5.0n 0.4 8.9n 0.4 9.0n -0.003 12.9n -0.003 13.0n
 + 32.9n -0.4 33.0n 0.003 36.9n 0.003 37.0n 0)
 * The end slices' +-3 mV sit about their own trip points, which the search below finds
 * for either chopper state (trip0 before x[5], trip1 from it on). In the search, mode is
-* 0: a full-scale negative x[0], then x[1] at the search value.
+* 0: a full-scale negative x[0], then x[1] at the search value. The flop only takes a
+* swapped state at the first rising edge of PHB, and at ss, -40 C the chopper switches
+* are still moving when x[1] is sampled, so the swapped search holds x[1] at full scale
+* too and tests x[2].
 vmode mode 0 1
-vpre pre 0 pwl(0 -0.4 4.9n -0.4 5.0n 0)
+vpre0 pre0 0 pwl(0 -0.4 4.9n -0.4 5.0n 0)
+vpre1 pre1 0 pwl(0 -0.4 8.9n -0.4 9.0n 0)
+bpre pre 0 v=(1-v(qc))*v(pre0)+v(qc)*v(pre1)
 vx1 x1 0 0
 vx31 x31 0 0
 vt1a t1a 0 0
@@ -77,13 +82,15 @@ let searchfail=0
 
 * TRIP POINTS OF THE END SLICES
 * Bisection over +-6 mV about the nominal threshold, to 0.05 mV, for each chopper
-* state. The first latch's decision on x[1] is read from its hold latch at 7.9 ns, just
-* before that latch closes; with the chopper swapped its polarity is inverted. A trip
-* never bracketed counts as a wrong decision.
+* state. The first latch's decision on the sample searched is read from its hold latch
+* 0.1 ns before that latch closes; with the chopper swapped its polarity is inverted. A
+* trip never bracketed counts as a wrong decision.
 alter vmode dc=0
 let state=0
 while state < 2
   alter vqc dc=$&state
+  let tstop=7.95e-9+4e-9*state
+  let tread=7.9e-9+4e-9*state
   let lo1=-0.006
   let hi1=0.006
   let lo31=-0.006
@@ -95,11 +102,11 @@ while state < 2
     alter vx1 dc=$&m1
     alter vx31 dc=$&m31
     save v(xs1.h1p) v(xs1.h1n) v(xs31.h1p) v(xs31.h1n)
-    tran 10p 7.95n
+    tran 20p $&tstop
     let h1=v(xs1.h1p)-v(xs1.h1n)
     let h31=v(xs31.h1p)-v(xs31.h1n)
-    meas tran dv1 find h1 at=7.9n
-    meas tran dv31 find h31 at=7.9n
+    meas tran dv1 find h1 at=$&tread
+    meas tran dv31 find h31 at=$&tread
     let up1=abs((dv1 gt 0)-state)
     let up31=abs((dv31 gt 0)-state)
     if up1
@@ -142,7 +149,7 @@ save v(clk) v(clkl) v(vdd) v(dout1) v(dout16) v(dout31)
 + v(xs1.o1p) v(xs1.o1n) v(xs1.o2p) v(xs1.o2n) v(xs1.o3p) v(xs1.o3n)
 + v(xs16.o1p) v(xs16.o1n) v(xs16.o2p) v(xs16.o2n) v(xs16.o3p) v(xs16.o3n)
 + v(xs31.o1p) v(xs31.o1n) v(xs31.o2p) v(xs31.o2n) v(xs31.o3p) v(xs31.o3n)
-tran 5p 42n
+tran 10p 42n
 meas tran supply find v(vdd) at=1n
 let half=supply/2
 let lowlevel=supply*0.1

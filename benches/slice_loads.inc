@@ -1,9 +1,9 @@
 * CLOCK LOADS
-* 28 slices not simulated here and the phase wires at 0.2 fF/um over 640 um. A slice
-* takes 26 fF on PHA and 7.6 fF on PHB at ff, as charge per edge over VDD; 35 and 10 fF
-* leave room for layout.
-cpha pha 0 1.11p
-cphb phb 0 0.41p
+* 28 slices not simulated here and the phase wires at 0.2 fF/um over 640 um. The drawn
+* slice takes 94 fF on PHA and 43 fF on PHB at ff, 1.98 V, 85 C, as charge per edge over
+* VDD with its extracted wiring (the schematic slice 37 and 8.1 fF).
+cpha pha 0 2.76p
+cphb phb 0 1.33p
 * Track-and-hold switch and dummy gates as charge per edge over VDD, 0.26 and 0.21 pF at
 * ff, and 50 um of wire each
 ctrk trk 0 0.28p

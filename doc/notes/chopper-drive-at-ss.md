@@ -1,0 +1,31 @@
+# Chopper still moving at the strobe at ss, -40 C
+
+slice_decide on the drawn slice at ss_1v62_m40 found the swapped-state trip points of
+the end slices at the edges of its +-6 mV window (+5.98 mV at j = 1, -5.98 mV at j = 31)
+while the unswapped ones read -0.73 and -0.54 mV, and counted 9 wrong decisions at -40 C
+and 7 at 85 C (`signoff sim signoff/flash.toml slice_decide --corner ss_1v62_m40`,
+2026-12-21). Every wrong decision was a +-3 mV test about a swapped-state trip point.
+
+## Cause
+
+The search holds QIN at the chopper state from the start, but the flop only takes it at
+the first rising edge of PHB, about 4.1 ns in, and the search sampled x[1] at 6 ns.
+Each of Q and QB drives the gates of four 8 um nfets and four 8 um pfets (0.35 um long)
+and about 40 fF of wiring from a double-size inverter. A deck of the search at ss, -40 C
+with the chopper swapped showed QB at 1.28 V at 5.9 ns, 0.86 V at 6.1 ns, 0.44 V at
+6.3 ns as PHA rose, and 0.08 V only at 6.6 ns; the gates of the first latch were still
+on their way to the swapped inputs when it strobed.
+
+## Fix
+
+In the search the held input stays at full scale for x[0] and x[1], and x[2] is the
+sample searched, so the chopper has settled a whole cycle earlier. The tests of the
+decision record are unchanged; there the chopper moves in the track phase of x[5], a
+full-scale sample that is not judged, one sample before the first swapped test.
+
+## Open
+
+The chopper takes about 2 ns to settle after PHB rises at ss, -40 C, as long as the
+track phase. A converter that changes the chopper state at every sample would take the
+first sample after each change with the chopper still moving. The flop's two output
+inverters (0.84/1.68 um) were sized for the 1 um switches and should grow with them.
