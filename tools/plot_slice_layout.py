@@ -13,6 +13,7 @@ LAYERS = [  # GDS layer, datatype, colour, dither (0 solid, 5 hatched)
     (68, 20, 0x3050f0, 5),   # met1
     (69, 20, 0xd040d0, 5),   # met2
     (70, 20, 0xf0a000, 5),   # met3
+    (71, 20, 0x20a0a0, 5),   # met4
 ]
 
 view = pya.LayoutView()
