@@ -376,8 +376,8 @@ foreach net {VHP VHN} x_line [list $x_v1 $x_v2] y1 [list $ycross $ycross2] y2 [l
 # column with the climbs of OUTN and OUTP over its own strips, precharge columns, DONEY
 # buffer, trim units, climbs of SH, DONEY and DONEX, other side of the ring. Every fF on X,
 # Y, OUTP or OUTN slows the decision (about 0.04 ns each at tt, 85 C), so X is one narrow
-# track with no neighbour, OUTN and OUTP never run side by side, and the strobe and DONEY
-# cross the latch above the pfets.
+# track with no neighbour, OUTN and OUTP never run side by side, DONEY crosses the latch
+# above the pfets and the strobe comes in on the axis.
 set y_sa 1.98
 set y_sb 2.4            ;# and TA in the tails
 set y_x 3.24
@@ -650,7 +650,7 @@ both {
     vw m1 $x_xj [expr {$y_trx - 0.16}] [expr {$y_x + 0.16}] 0.26
     via1 $x_xj $y_trx
 
-    # strobe: tails and latch columns from the track over the pfets
+    # strobe into the latch columns, from its climb over the trim units
     foreach p [list $pin_b $pin_c] {via1 $p $y_pha}
     hw m2 $y_pha $pin_b $x_pc
     foreach x [list $outn $on_c [dict get $bd a]] {via1 $x $y_outn}
