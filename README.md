@@ -85,7 +85,7 @@ Rows of the model, agreement, logic bench and flow are not built yet; they stand
 ## Comparator slice layout
 
 `layout/flash_slice.tcl` draws the slice in Magic from the kit's device generators
-(`make slice`). It is 86.5 um wide and 20.0 um high (1730 um2), and 20 um is its pitch
+(`make slice`). It is 102.0 um wide and 20.0 um high (2040 um2), and 20 um is its pitch
 in the stack of 31 along the ladder. The slice is mirrored about its middle, the first
 latch's axis: the X side of the first latch, its trim units and the A halves of the
 chopper lie in the lower half, their mirror images in the upper half. The input pairs
@@ -99,35 +99,37 @@ Nets that run through the stack are at the same place in every slice:
 
 | net | drawn as | x (um) |
 |---|---|---|
-| VSS | met1 rails on both edges (abutting), met3 straps | 0.35 and 85.45 |
-| VDD | met1 rail on the axis, met3 straps | 1.05 and 86.15 |
-| VHP, VHN | met3 lines, full height | 11.85, 12.55 |
-| VBN | met3 line, full height | 27.9 |
-| PHB, PHA | met3 lines, full height | 64.06, 64.76 |
+| VSS | met1 rails on both edges (abutting), met3 straps | 0.35 and 100.95 |
+| VDD | met1 rail on the axis, met3 straps | 1.05 and 101.65 |
+| VHP, VHN | met3 lines, full height | 19.35, 20.05 |
+| VBN | met3 line, full height | 41.9 |
+| PHA, PHB | met3 lines, full height | 78.38, 79.78 |
 | RJ, RK | met2 from the left edge, at y = 4.4 and 15.6 um | 0 |
 
 T0 to T15, TH, QIN and DOUT are labelled on their met1 pins. The sizes of the first
 latch, the trim units and the chopper switches are variables at the top of the script;
 the columns, fingers and pitches follow from them.
 
-Extracted slice (capacitance only) next to the schematic, both at tt (run E1):
+Extracted slice (capacitance only) at the three corners (runs E2):
 
-| figure | limit | schematic | extracted |
-|---|---|---|---|
-| decision time, worst of j = 1, 16, 31 at -40 / 85 C | 2.0 ns | 1.01 / 1.33 | 1.86 / late |
-| wrong or late decisions at -40 / 85 C | 0 | 0 / 0 | 0 / 30 |
-| trim step, smallest | 6 mV | 7.84 | 5.22 |
-| trim step, largest | 9 mV | 8.22 | 5.59 |
-| trim range above / below mid-code | 45 mV | 63.3 / 63.3 | 42.9 / 42.8 |
-| mid-code trip point, j = 1 / 16 / 31 | | -0.14 / -0.14 / -0.14 | -2.5 / -2.8 / -3.2 |
+| figure | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 |
+|---|---|---|---|---|
+| decision time, worst of j = 1, 16, 31 at -40 / 85 C | 2.0 ns | 1.49 / 1.75 | 1.71 / 1.82 | 1.40 / 1.65 |
+| wrong or late decisions at -40 / 85 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| trim step, smallest / largest | 6 / 9 mV | 7.47 / 7.91 | 6.03 / 6.72 | 8.22 / 8.78 |
+| trim range above / below mid-code | 45 mV | 60.7 / 60.7 | 49.1 / 49.1 | 66.8 / 66.8 |
+| mid-code trip point, j = 1 / 16 / 31 | | -0.02 / -0.29 / -0.64 | -0.41 / -0.21 / -0.10 | -0.02 / -0.06 / -0.21 |
 
-Wiring that the extraction adds (run E1): X and Y 8.0 fF each, OUTP 5.2 fF and OUTN
-5.1 fF, the input pairs' gates 17.7 fF (GA1, GB1, from VHP and VHN) and 18.5 fF (GA2,
-GB2, from RJ and RK). The drawn slice is too slow at 85 C and its trim steps too small;
-see the note on the slice's wiring and decision time.
+Wiring that the extraction adds: X and Y 8.95 fF each, OUTP 5.16 fF and OUTN 5.08 fF,
+PHA 44.1 fF, PHB 23.0 fF, Q 40.2 fF and QB 38.8 fF, the input pairs' gates 26.0 to
+27.6 fF. The drawn slice meets its rows, with little margin on the trim step, but adds
+about 140 uW a slice to the converter's power; see the note on the slice's wiring and
+decision time.
 
 - E1: `signoff sim signoff/flash.toml slice_decide` and `slice_trim --corner tt_1v80_27`
-  on 2026-12-20 with the drawn slice, beside the same two with `--schematic`.
+  on 2026-12-20 with the second layout of the slice, before the present sizes.
+- E2: `signoff sim signoff/flash.toml slice_decide --corner NAME -j 1` and `slice_trim`
+  at the three corners on 2026-12-21 with the present slice.
 
 ## Set-up
 
@@ -161,8 +163,8 @@ Wall times on an 8-core machine, one thread a run, all corners of a bench in par
 | bench | runs | time of one run | minutes set |
 |---|---|---|---|
 | ramp, 128 cycles | 3 corners | 47.5 min at tt, 46.8 at ss, 49.0 at ff | 100 |
-| slice_trim | 3 corners | 32 min on the schematic, 40.5 min at tt on the drawn slice (run E1) | 60 |
-| slice_decide | 3 corners x 2 temperatures | 2.5 min on the schematic, 2.6 min at tt on the drawn slice | 10 |
+| slice_trim | 3 corners | 32 min on the schematic, about 50 min on the drawn slice (run E2) | 60 |
+| slice_decide | 3 corners x 2 temperatures | 2.5 min on the schematic, about 6.5 min on the drawn slice (run E2) | 10 |
 | th_settle, ladder_taps, bias_startup | 3 corners each | under 5 s | 10, 10, 5 |
 | project's own tests (`make unit`), beside the sign-off | | 13 min | |
 
