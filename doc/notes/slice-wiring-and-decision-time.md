@@ -108,11 +108,10 @@ the decision record of slice_decide at tt, 27 C (the phase currents metered sepa
 | with the phases at 250 MHz and 1.8 V | 157 uW | 297 uW |
 
 The drawn slices therefore add about 140 uW each, 4.3 mW for 31, to the converter's
-power, against about 0.6 mW that the 10 mW limit leaves. About half of it is the phases:
-PHA's 44 fF and PHB's 23 fF of wiring, their 8.7 fF between them, which switch against
-each other, and the tail switches' gates, twice as wide as before. The rest is the
-internal nodes that switch at every sample (X, Y, DONEX and DONEY at 9 to 11 fF each,
-and the second and third latches). At ff, 1.98 V, 85 C a slice takes 94 fF on PHA and
+power, against an aim of 0.6 mW for all 31. About half of it (71 uW) is the phases:
+PHA's 44 fF and PHB's 23 fF of wiring, with 8.7 fF between them, which switch against
+each other. The rest (69 uW) is the internal nodes that switch at every sample (X, Y,
+DONEX and DONEY at 9 to 11 fF each, and the second and third latches). At ff, 1.98 V, 85 C a slice takes 94 fF on PHA and
 43 fF on PHB, which the slice benches now load the phases with for the 28 slices they do
 not simulate.
 
