@@ -1,10 +1,12 @@
 # Chopper still moving at the strobe at ss, -40 C
 
 slice_decide on the drawn slice at ss_1v62_m40 found the swapped-state trip points of
-the end slices at the edges of its +-6 mV window (+5.98 mV at j = 1, -5.98 mV at j = 31)
-while the unswapped ones read -0.73 and -0.54 mV, and counted 9 wrong decisions at -40 C
-and 7 at 85 C (`signoff sim signoff/flash.toml slice_decide --corner ss_1v62_m40`,
-2026-12-21). Every wrong decision was a +-3 mV test about a swapped-state trip point.
+the end slices at +4.43 mV (j = 1) and -2.41 mV (j = 31) at 85 C, while the unswapped
+ones read -0.49 and -0.82 mV, and counted 7 wrong decisions
+(`signoff sim signoff/flash.toml slice_decide --corner ss_1v62_m40`, 2026-12-21). At
+-40 C a variant of the search that read the first latch's outputs ran to the edges of
+its +-6 mV window in the swapped state. Every wrong decision was a +-3 mV test about a
+swapped-state trip point.
 
 ## Cause
 
