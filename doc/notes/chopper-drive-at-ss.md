@@ -1,4 +1,4 @@
-# Chopper still moving at the strobe at ss, -40 C
+# Chopper still moving at the strobe at ss
 
 slice_decide on the drawn slice at ss_1v62_m40 found the swapped-state trip points of
 the end slices at +4.43 mV (j = 1) and -2.41 mV (j = 31) at 85 C, while the unswapped
