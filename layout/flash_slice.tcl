@@ -4,27 +4,27 @@
 # SIZES THAT ARE STILL MOVING
 # Total widths, as in spice/flash_slice.spice; each device is split into fingers of width/fingers.
 set in_w 4;     set in_l 0.35;  set in_f 2     ;# input pairs xa1 xa2 xb1 xb2
-set nt_w 1;     set nt_l 0.35                  ;# neutralisation xna* xnb*
-set ca_w 4;     set ca_l 0.15;  set ca_f 2     ;# tail cascodes xca xcb
-set ta_w 4;     set ta_l 0.15;  set ta_f 2     ;# tail switches xta xtb
+set nt_w 2.5;   set nt_l 0.35;  set nt_f 2     ;# neutralisation xna* xnb*
+set ca_w 8;     set ca_l 0.15;  set ca_f 4     ;# tail cascodes xca xcb
+set ta_w 8;     set ta_l 0.15;  set ta_f 4     ;# tail switches xta xtb
 set rn_w 1;     set rn_l 0.15                  ;# regeneration nfets xn3 xn4
 set rp_w 1;     set rp_l 0.15                  ;# regeneration pfets xp5 xp6
 set px_w 1.5;   set px_l 0.15                  ;# precharge of X and Y
 set po_w 1;     set po_l 0.15                  ;# precharge of OUTP and OUTN
 set ld_w 0.42;  set ld_l 0.15                  ;# late discharge xdx xdy xsx xsy
-set trim_w {0.500 0.505 0.510 0.515 0.520 0.525 0.530 0.535}
-set trim_l 0.4
-set half_w 0.515; set half_l 0.2
-set chop_wn 4;  set chop_ln 0.15               ;# chopper switch nfet, lvt
-set chop_wp 4;  set chop_lp 0.35               ;# chopper switch pfet, lvt
-set chop_f 2
+set trim_w {0.565 0.570 0.575 0.580 0.585 0.590 0.595 0.600}
+set trim_l 0.54
+set half_w 0.585; set half_l 0.27
+set chop_wn 8;  set chop_ln 0.15               ;# chopper switch nfet, lvt
+set chop_wp 8;  set chop_lp 0.35               ;# chopper switch pfet, lvt
+set chop_f 4
 
 # Each finger must fit its band; more fingers, not wider ones, when a size grows.
 foreach {what w f} [list input $in_w $in_f cascode $ca_w $ca_f switch $ta_w $ta_f \
         "chopper nfet" $chop_wn $chop_f "chopper pfet" $chop_wp $chop_f] {
     if {double($w) / $f > 2.0} {error "$what fingers of [expr {double($w) / $f}] um: at most 2 um, add fingers"}
 }
-if {$rn_w > 1.5 || $ld_w > 1.0 || $nt_w > 1.0 || $px_w > 2.0 || [lindex [lsort -real $trim_w] end] > 0.6} {
+if {$rn_w > 1.5 || $ld_w > 1.0 || double($nt_w) / $nt_f > 1.25 || $px_w > 2.0 || [lindex [lsort -real $trim_w] end] > 0.6} {
     error "a first-latch or trim device is too wide for its place in the rows"
 }
 
@@ -41,7 +41,7 @@ set pitch 20.0
 set axis 10.0
 set vss_top 0.36        ;# VSS rail on the slice's edge, shared with the next slice
 set vdd_bot 9.64        ;# VDD rail on the axis
-set well_bot 5.7
+set well_bot 5.9
 set yl1 0.75            ;# tracks below the nfets
 set yl2 1.17
 set ynb 1.8             ;# nfet diffusions start here
@@ -86,6 +86,11 @@ proc via2 {x y} {
     rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
 proc via12 {x y} {via1 $x $y; via2 $x $y}
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.19}] [expr {$x + 0.17}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
 proc tap {kind x1 x2 y} {
     # A row of substrate or well contacts on li, 0.17 um high, as sky130::subconn_draw draws them.
     if {$kind eq "p"} {set c psc; set d psd} else {set c nsc; set d nsd}
@@ -265,6 +270,7 @@ cellname create flash_slice
 load flash_slice
 box values 0 0 0 0
 
+set w_clk 0.14          ;# clocked tracks: narrow, to keep their neighbours apart
 set ycross 4.4          ;# chopper inputs, on the A strips
 set ycross2 4.82
 set yga1 2.4            ;# chopper outputs, on the B strips
@@ -322,7 +328,7 @@ both {
     set ga1d [tgc $x_ga1d $yl2 $yu1]
     set ga1s [tgc $x_ga1s $yl1 $yu2]
     set chop_end [expr {[dict get $ga1s x2] + 0.6}]
-    foreach y [list $yl1 $yl2 $yu1 $yu2] {hw m2 $y [expr {$x_ga2d - 0.2}] [expr {$chop_end - 0.2}]}
+    foreach y [list $yl1 $yl2 $yu1 $yu2] {hw m2 $y [expr {$x_ga2d - 0.2}] [expr {$chop_end - 0.2}] $w_clk}
     foreach y [list $yl1 $yu1] {via2 $x_q $y}
     foreach y [list $yl2 $yu2] {via2 $x_qb $y}
     foreach x [concat [dict get $ga2d b] [dict get $ga2s b]] {via1 $x $yga2}
@@ -334,19 +340,16 @@ vw m3 $x_qb $yl2 [expr {$pitch - $yl2}] 0.34
 
 # Chopper inputs. The tracks of the two halves are mirror images and each reaches both
 # vertical lines of its pair, so a net and its partner differ only in which line they use.
-set a_ga2d [lindex [dict get $ga2d a] 0]
-set a_ga2s [lindex [dict get $ga2s a] 0]
+set a_ga2s [lindex [dict get $ga2s a] end]
 set a_ga1d [lindex [dict get $ga1d a] 0]
-set a_ga1s [lindex [dict get $ga1s a] 0]
+set a_ga1s [lindex [dict get $ga1s a] end]
 both {
     hw m2 $ycross 0 $x_u2
     hw m2 $ycross2 $x_u1 $a_ga2s
     hw m2 $ycross $a_ga1d $x_v2
     hw m2 $ycross2 $x_v1 $a_ga1s
-    via1 $a_ga2d $ycross
-    via1 $a_ga2s $ycross2
-    via1 $a_ga1d $ycross
-    via1 $a_ga1s $ycross2
+    foreach sw [list $ga2d $ga1d] {foreach x [dict get $sw a] {via1 $x $ycross}}
+    foreach sw [list $ga2s $ga1s] {foreach x [dict get $sw a] {via1 $x $ycross2}}
 }
 proc climb {x y1 y2} {
     global flip
@@ -373,20 +376,20 @@ foreach net {VHP VHN} x_line [list $x_v1 $x_v2] y1 [list $ycross $ycross2] y2 [l
 # column with the climbs of OUTN and OUTP over its own strips, precharge columns, DONEY
 # buffer, trim units, climbs of SH, DONEY and DONEX, other side of the ring. Every fF on X,
 # Y, OUTP or OUTN slows the decision (about 0.04 ns each at tt, 85 C), so X is one narrow
-# track with no neighbour, OUTN and OUTP never run side by side, and the strobe and DONEY
-# cross the latch above the pfets.
+# track with no neighbour, OUTN and OUTP never run side by side, DONEY crosses the latch
+# above the pfets and the strobe comes in on the axis.
 set y_sa 1.98
 set y_sb 2.4            ;# and TA in the tails
 set y_x 3.24
 set y_dvss 3.21         ;# sources of the trim drivers, on a VSS track under the units
-set y_drv 3.0           ;# trim drivers' nfets start here
+set y_drv 3.1           ;# trim drivers' nfets start here, 0.38 um of implant gap over 0.6 um units
 set y_nt 4.3            ;# neutralisation, over the input pairs
 set y_vbn 4.34
 set y_phat 4.76         ;# strobe into the tails
 set y_ntop 5.3          ;# regeneration, late discharge and buffer nfets end here, near their pfets
 set y_donex 5.66
-set y_ga2 5.8
-set y_gb1 6.22
+set y_ga2 6.4
+set y_gb1 6.82
 set y_pha 6.14          ;# strobe into the latch
 set y_outp 6.08         ;# OUTP into the regeneration column
 set y_outn 6.92
@@ -411,20 +414,24 @@ proc dummy {x} {
     vw li [gx $d 0] 0.21 [dict get $d pb] 0.17
     return $d
 }
-proc neutral {xc ytop} {
-    # over an X contact of the pairs: drain and source joined under the channel and down
-    # to that contact's strip; the gate pin goes up to ytop
-    global nt_w nt_l y_nt
-    set d [fet sky130_fd_pr__nfet_01v8_lvt $nt_w $nt_l $xc $y_nt b]
-    foreach k {0 1} {vw m1 [cx $d $k] 3.95 $y_nt 0.23}
-    rect m1 [expr {[cx $d 0] - 0.115}] 3.95 [expr {[cx $d 1] + 0.115}] 4.18
-    vw m1 $xc 3.7 4.18 0.23
-    return [npin $d $ytop]
+proc neutral {x} {
+    # one diffusion over the pairs, fingers a b b a (a = xna2 on GA2, b = xnb1 on GB1), every
+    # contact on X: straight down to the pairs' X contacts, the others over a strip under
+    # the channel; the gate pads rise to their tracks
+    global nt_w nt_l nt_f y_nt y_ga2 y_gb1
+    set nf [expr {2 * $nt_f}]
+    set d [fet sky130_fd_pr__nfet_01v8_lvt [expr {double($nt_w) / $nt_f}] $nt_l $x $y_nt b nf $nf viagate 100]
+    for {set k 0} {$k <= $nf} {incr k} {vw m1 [cx $d $k] 3.95 $y_nt 0.23}
+    rect m1 [expr {[cx $d 0] - 0.115}] 3.95 [expr {[cx $d end] + 0.115}] 4.18
+    for {set k 0} {$k < $nf} {incr k} {
+        if {$k % 4 == 0 || $k % 4 == 3} {ppad $d $y_ga2 $k} else {ppad $d $y_gb1 $k}
+    }
+    return $d
 }
 proc trimcap {x w l} {
     # capacitor with its gate pad down to X, drain and source joined over the channel
     global ynb y_trx
-    set c [fet sky130_fd_pr__nfet_01v8 $w $l $x $ynb b topc 0 botc 1 viagate 100]
+    set c [fet sky130_fd_pr__nfet_01v8_lvt $w $l $x $ynb b topc 0 botc 1 viagate 100]
     foreach k {0 1} {vw m1 [cx $c $k] $ynb 2.78 0.23}
     rect m1 [expr {[cx $c 0] - 0.115}] 2.55 [expr {[cx $c 1] + 0.115}] 2.78
     npad $c $y_trx
@@ -459,7 +466,7 @@ set x_vbn [expr {$tail_end + 0.2}]
 set x_pj [expr {$x_vbn + 0.7}]
 set x_sa [expr {$x_pj + 1.5}]
 set x_sb [expr {$x_sa + 2.0}]
-set x_ring1 [expr {$x_sb + 1.5}]
+set x_ring1 [expr {$x_sb + 2.1}]   ;# SB's climb over 8 um from that of OUTN, as for the strobe
 set x_dl [expr {$x_ring1 + 0.9}]
 set in_nf [expr {2 * $in_f}]
 set in_p [expr {$in_l + 0.29}]
@@ -475,6 +482,10 @@ set x_xj [expr {$x_ld + 0.9}]
 set x_vl [expr {$x_xj + 0.7}]
 set trim_pitch [expr {max(1.25, max($trim_l, $half_l) + 0.85)}]
 set x_trim [expr {$x_vl + 0.85}]
+# The strobe climbs to the axis over the trim units, more than the extraction's 8 um halo
+# from the climbs of OUTN and OUTP: the nearer climb shields the other, so a strobe line
+# within the halo couples into one output only (0.1 fF at 4.7 um, 0.25 fF at 2 um).
+set x_pc [expr {$x_trim + 3.5 * $trim_pitch}]
 set x_half [expr {$x_trim + [llength $trim_w] * $trim_pitch}]
 set x_vr [expr {$x_half + 0.85}]
 set x_shc [expr {$x_vr + 0.7}]
@@ -576,11 +587,11 @@ both {
     hw m2 $y_sa $sa_first $sa_last
     hw m2 $y_sb $x_sa [lindex $sb end]
 
-    # neutralisation: xna2 (GA2) over the first X contact, xnb1 (GB1) over the last
-    set pin_na [neutral [lindex $xs 0] [expr {$y_ga2 + 0.16}]]
-    set pin_nb [neutral [lindex $xs end] [expr {$y_gb1 + 0.16}]]
-    via1 $pin_na $y_ga2
-    via1 $pin_nb $y_gb1
+    # neutralisation over the pairs, its contacts on theirs
+    set nt [neutral $x_ab]
+    foreach x $xs {vw m1 $x 3.7 4.18 0.23}
+    set pin_na [gx $nt [expr {2 * $nt_f - 1}]]
+    set pin_nb [gx $nt [expr {2 * $nt_f - 2}]]
 
     # column A: xn3 under xp5, gates on OUTP by one pin from pad to pad, drains on OUTN
     set n3 [fet sky130_fd_pr__nfet_01v8 $rn_w $rn_l $x_la $y_ntop t]
@@ -639,9 +650,9 @@ both {
     vw m1 $x_xj [expr {$y_trx - 0.16}] [expr {$y_x + 0.16}] 0.26
     via1 $x_xj $y_trx
 
-    # strobe: tails and latch columns from the track over the pfets
+    # strobe into the latch columns, from its climb over the trim units
     foreach p [list $pin_b $pin_c] {via1 $p $y_pha}
-    hw m2 $y_pha $pin_b $pin_c
+    hw m2 $y_pha $pin_b $x_pc
     foreach x [list $outn $on_c [dict get $bd a]] {via1 $x $y_outn}
     hw m2 $y_outn $x_c7 [dict get $bd a]
     via1 $pin_a $y_outp
@@ -654,9 +665,9 @@ both {
     vw m1 $x_dj [expr {$y_done - 0.16}] [expr {$yu2 + 0.16}] 0.26
     via1 $x_dj $y_done
 }
-foreach x [list $x_pj $pin_c] y [list $y_phat $y_pha] {
-    climb $x $y $yu1
-    climb $x [expr {$top - $yu1}] [expr {$top - $y}]
+foreach x [list $x_pj $x_pc] y [list $y_phat $y_pha] {
+    climb $x $y [expr {$top - $y}]
+    via2 $x $axis
 }
 
 # CROSSINGS OF THE AXIS
@@ -801,8 +812,8 @@ proc nand2 {x} {
 # devices, PHB outside them.
 set x_dig [expr {$x_dh + 0.8}]
 set x_phb [expr {$x_dig + 0.2}]
-set x_phal [expr {$x_phb + 0.7}]
-set x_h [expr {$x_phal + 1.0}]
+set x_phal [expr {$x_phb - 1.4}]   ;# PHA's line apart from PHB's: they switch against each other
+set x_h [expr {$x_phb + 1.7}]
 set x_l2 [expr {$x_h + 1.0}]
 set x_l3 [expr {$x_l2 + 10.0}]
 set x_cr1 [expr {$x_l2 - 0.5}]
@@ -812,8 +823,8 @@ set x_cr3 [expr {$x_l3 + 2.65}]
 set x_end [expr {$x_l3 + 9.4}]
 
 both {
-    foreach y [list $yl1 $yl2 $yu1 $yu2] {hw m2 $y [expr {$x_phb - 0.2}] [expr {$x_l3 + 7.2}]}
-    hw m2 $yu1 $x_pj $x_phb
+    foreach y [list $yl1 $yu1] {hw m2 $y [expr {$x_phal - 0.2}] [expr {$x_l3 + 7.2}] $w_clk}
+    foreach y [list $yl2 $yu2] {hw m2 $y [expr {$x_phb - 0.2}] [expr {$x_l3 + 7.2}] $w_clk}
     foreach y [list $yl1 $yu1] {via2 $x_phal $y}
     foreach y [list $yl2 $yu2] {via2 $x_phb $y}
     set h1 [dtg $x_h $yl1 $yu2]
@@ -824,6 +835,10 @@ foreach x [list $x_phb $x_phal] net {PHB PHA} {
     pin_label $net m3 $x 0.3 1
 }
 both {hw m2 $y_done $x_dj [dict get $h1 a]}
+
+# PHA to the first latch: one track on the axis, equally far from both halves
+hw m2 $axis $x_pj $x_phal $w_clk
+via2 $x_phal $axis
 
 # lower half: second latch and its buffers, second hold switches, third latch
 set flip 0
@@ -918,15 +933,18 @@ via2 $x_cr3 3.66
 pin_label DOUT m1 [dict get $do2 y] 5.0 1
 
 # Q and QB to the chopper, on either side of the axis
-foreach inv_q [list $f8 $f9] y_axis [list [expr {$axis - 0.36}] [expr {$axis + 0.36}]] x_line [list $x_q $x_qb] {
+# Q and QB to the chopper on met4, 4.8 um apart: they switch against each other at every
+# change of the chopper state
+foreach inv_q [list $f8 $f9] y4 [list [expr {$pitch - 7.6}] 7.6] x_line [list $x_q $x_qb] {
     set flip 1
     via1 [dict get $inv_q y] 7.6
     via2 [dict get $inv_q y] 7.6
     set flip 0
-    vw m3 [dict get $inv_q y] $y_axis [expr {$pitch - 7.6}] 0.34
-    via2 [dict get $inv_q y] $y_axis
-    via2 $x_line $y_axis
-    hw m2 $y_axis $x_line [dict get $inv_q y]
+    vw m3 [dict get $inv_q y] $y4 [expr {$pitch - 7.6}] 0.34
+    vw m3 [dict get $inv_q y] [expr {$pitch - 8.0}] [expr {$pitch - 7.2}] 0.34
+    via3 [dict get $inv_q y] $y4
+    via3 $x_line $y4
+    hw m4 $y4 $x_line [dict get $inv_q y] 0.3
 }
 set flip 0
 vw m3 $x_cr1 3.66 [expr {$pitch - 3.66}] 0.34
@@ -953,6 +971,9 @@ both {
 }
 rect m1 0 $vdd_bot $xmax [expr {$pitch - $vdd_bot}]
 rect nwell 0 $well_bot $xmax [expr {$pitch - $well_bot}]
+# The generator's wells of the 2 um chopper pfets reach below well_bot; over the chopper
+# the well goes down to 5.7 so that they merge with it instead of leaving 0.96 um gaps.
+rect nwell 0 5.7 $chop_end [expr {$pitch - 5.7}]
 tap n 0.4 [expr {$xmax - 0.4}] $axis
 rect mcon 0.4 [expr {$axis - 0.085}] [expr {$xmax - 0.4}] [expr {$axis + 0.085}]
 foreach x [list 0.35 [expr {$xmax - 1.05}]] {

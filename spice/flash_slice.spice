@@ -55,19 +55,23 @@ xb2 X GB2 SB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 
 
 * NEUTRALISATION
 * Devices on the opposite node, drain tied to source, give each gate a share of the other
-* node's fall. A quarter of the input width: half width cost a quarter of the trim step
-* at ss, since they load X and Y once they turn on.
-xna1 Y GA1 Y VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna2 X GA2 X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb1 X GB1 X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb2 Y GB2 Y VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* node's fall. The winning device's drain falls first and pulls its gate down through Cgd;
+* the neutraliser of the other held input sits on that node and takes the same step, so
+* the kick on the held input becomes common-mode. 2.5 um balances it at tt, ss and ff
+* (1 um left -7.5 mV on VHP - VHN, 3 um overshot to +3 mV at tt).
+xna1 Y GA1 Y VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xna2 X GA2 X VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnb1 X GB1 X VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnb2 Y GB2 Y VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * TAIL CASCODES AND SWITCHES
-* Same size as the bias replica, so each pair carries the replica current
-xca SA VBN TA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcb SB VBN TB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xta TA STB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; under 20 mV across it at the tail current
-xtb TB STB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; as xta, for pair B
+* Twice the bias replica, so each pair carries about twice the replica current. At the
+* replica's own size the drawn slice, with about 8 fF of wiring on X and on Y, had not
+* decided 2 ns after the CLK edge at tt, 85 C.
+xca SA VBN TA VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcb SB VBN TB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xta TA STB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; under 20 mV across it at the tail current
+xtb TB STB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; as xta, for pair B
 
 * REGENERATION
 * Minimum-length 1 um pairs, a quarter of the input width: they add little to OUTP and
@@ -124,34 +128,36 @@ xd15 T15 S15 VDD VSS flash_slice_inv
 xdh TH SH VDD VSS flash_slice_inv
 
 * UNITS ON X
-* About 1.4 fF of channel each, one step of about 1/4 LSB. The units are lvt: against
-* nfet_01v8 units they take about 6% off the step at the fast hot corners and 3% at ss,
-* 1.62 V, -40 C, which narrows the spread of the step over the corners. A unit
-* that switches on the lighter node moves the offset more, so the widths grow from 0.525
-* to 0.560 um in the order the units switch away from mid-code on their own node.
-xc0 S0 X S0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=0.4 ad=0.1522 as=0.1522 pd=1.63 ps=1.63
-xc1 S1 X S1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.530 l=0.4 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
-xc2 S2 X S2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.535 l=0.4 ad=0.1552 as=0.1552 pd=1.65 ps=1.65
-xc3 S3 X S3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.540 l=0.4 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc4 S4 X S4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.545 l=0.4 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc5 S5 X S5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.550 l=0.4 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xc6 S6 X S6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.555 l=0.4 ad=0.161 as=0.161 pd=1.69 ps=1.69
-xc7 S7 X S7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.560 l=0.4 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+* About 2 fF of channel each, one step of about 1/4 LSB on the drawn slice, whose X and Y
+* carry about 9 fF of wiring each: 0.4 um long units gave 4.6 mV steps there at ss, 1.62 V,
+* -40 C. The units are lvt: against nfet_01v8 units they take about 6% off the step at
+* the fast hot corners and 3% at ss, 1.62 V, -40 C, which narrows the spread of the step
+* over the corners. A unit that switches on the lighter node moves the offset more, so
+* the widths grow from 0.565 to 0.600 um in the order the units switch away from mid-code
+* on their own node.
+xc0 S0 X S0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.565 l=0.54 ad=0.16385 as=0.16385 pd=1.71 ps=1.71
+xc1 S1 X S1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.570 l=0.54 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xc2 S2 X S2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.575 l=0.54 ad=0.16675 as=0.16675 pd=1.73 ps=1.73
+xc3 S3 X S3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.580 l=0.54 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xc4 S4 X S4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.585 l=0.54 ad=0.16965 as=0.16965 pd=1.75 ps=1.75
+xc5 S5 X S5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.590 l=0.54 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xc6 S6 X S6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.595 l=0.54 ad=0.17255 as=0.17255 pd=1.77 ps=1.77
+xc7 S7 X S7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.600 l=0.54 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * UNITS ON Y
-xc8 S8 Y S8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.525 l=0.4 ad=0.1522 as=0.1522 pd=1.63 ps=1.63
-xc9 S9 Y S9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.530 l=0.4 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
-xc10 S10 Y S10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.535 l=0.4 ad=0.1552 as=0.1552 pd=1.65 ps=1.65
-xc11 S11 Y S11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.540 l=0.4 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc12 S12 Y S12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.545 l=0.4 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc13 S13 Y S13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.550 l=0.4 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xc14 S14 Y S14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.555 l=0.4 ad=0.161 as=0.161 pd=1.69 ps=1.69
-xc15 S15 Y S15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.560 l=0.4 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+xc8 S8 Y S8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.565 l=0.54 ad=0.16385 as=0.16385 pd=1.71 ps=1.71
+xc9 S9 Y S9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.570 l=0.54 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xc10 S10 Y S10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.575 l=0.54 ad=0.16675 as=0.16675 pd=1.73 ps=1.73
+xc11 S11 Y S11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.580 l=0.54 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xc12 S12 Y S12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.585 l=0.54 ad=0.16965 as=0.16965 pd=1.75 ps=1.75
+xc13 S13 Y S13 VSS sky130_fd_pr__nfet_01v8_lvt w=0.590 l=0.54 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+xc14 S14 Y S14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.595 l=0.54 ad=0.17255 as=0.17255 pd=1.77 ps=1.77
+xc15 S15 Y S15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.600 l=0.54 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * HALF UNITS
 * Half the length of a mid-range unit at its width, so the edge capacitance matches
-xchx SH X SH VSS sky130_fd_pr__nfet_01v8_lvt w=0.545 l=0.2 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xchy SH Y SH VSS sky130_fd_pr__nfet_01v8_lvt w=0.545 l=0.2 ad=0.158 as=0.158 pd=1.67 ps=1.67
+xchx SH X SH VSS sky130_fd_pr__nfet_01v8_lvt w=0.585 l=0.27 ad=0.16965 as=0.16965 pd=1.75 ps=1.75
+xchy SH Y SH VSS sky130_fd_pr__nfet_01v8_lvt w=0.585 l=0.27 ad=0.16965 as=0.16965 pd=1.75 ps=1.75
 .ends flash_slice_trim
 
 
