@@ -4,10 +4,10 @@
 * VDD with its extracted wiring (the schematic slice 37 and 8.1 fF).
 cpha pha 0 2.76p
 cphb phb 0 1.33p
-* Track-and-hold switch and dummy gates as charge per edge over VDD, 0.26 and 0.21 pF at
-* ff, and 50 um of wire each
-ctrk trk 0 0.28p
-ctrkb trkb 0 0.23p
+* Track-and-hold switch and dummy gates as charge per edge over VDD, 0.32 pF on TRK and
+* 0.40 pF on TRKB at ff, and 50 um of wire each
+ctrk trk 0 0.33p
+ctrkb trkb 0 0.41p
 * Logic clock input and 100 um of wire
 cclkl clkl 0 30f
 

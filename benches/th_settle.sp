@@ -14,13 +14,11 @@ rclk clkin clk 50
 xclk clk trk trkb pha phb clkl vdd 0 flash_clock
 
 * CLOCK LOADS
-* The converter's top: 31 slices at their own charge per edge over VDD at ff (26 fF on
-* PHA, 7.6 fF on PHB) and 640 um of phase wire at 0.2 fF/um; the logic's clock input and
-* 100 um on CLKL; 50 um on TRK and TRKB. The slice benches load PHA and PHB more heavily,
-* the slower case for the decision time; the lighter load here strobes earlier, the worse
-* case for the hold margin.
-cpha pha 0 {31*26f+128f}
-cphb phb 0 {31*7.6f+128f}
+* The converter's top: 31 drawn slices at their own charge per edge over VDD at ff, with
+* their extracted wiring (94 fF on PHA, 43 fF on PHB), and 640 um of phase wire at
+* 0.2 fF/um; the logic's clock input and 100 um on CLKL; 50 um on TRK and TRKB.
+cpha pha 0 {31*94f+128f}
+cphb phb 0 {31*43f+128f}
 cclkl clkl 0 30f
 ctrk trk 0 10f
 ctrkb trkb 0 10f
