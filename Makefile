@@ -82,12 +82,22 @@ unit: $(VVP)
 	bash tests/rtl/run_all.sh build/tests/rtl
 	bash tests/rtl/run_cosim_demo.sh build/tests/cosim
 
+# Every configuration but the converter's runs beside it, since its ramps take longest;
+# the logs are printed once all have ended, the converter's last, so that its verdict is
+# the last line.
 signoff: $(VVP) $(SLICE)
 	cat signoff/pending
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	mkdir -p build/signoff-logs
+	configs="$$(ls signoff/*.toml | grep -v -x -e '.*\.limits\.toml' -e '$(CONFIG)') $(CONFIG)"; \
+	status=0; pids=""; \
+	for config in $$configs; do \
+	  case $$config in $(CONFIG)) jobs=6 ;; *) jobs=1 ;; esac; \
+	  $(SIGNOFF) run $$config -j $$jobs > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $$configs; do cat build/signoff-logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # The unit tests and the sign-off share only the logic build, so they run side by side:
 # the unit tests end well before the ramps do, and the verdict stays the last line.

@@ -26,61 +26,70 @@ another, with crossed drains, so each pair is balanced at its own threshold,
 
 ## Results
 
-All figures below are from the schematic, trims at mid-code; the drawn slice has its own
-section below. The run that made each is named; the corners are those of the
-specification (tt_1v80_27, ss_1v62_m40 with high res and cap, ff_1v98_85 with low res and
-cap).
+Figures per corner, with the trims at mid-code. In the "drawn" columns the comparator
+slice is the extraction (capacitance only) of its layout and the other blocks are their
+schematics, as in CI; in the "schematic" columns every block is its schematic. The corners
+are those of the specification (tt_1v80_27, ss_1v62_m40 with high res and cap, ff_1v98_85
+with low res and cap). Each figure names its run, listed below the table.
 
-| figure | limit | tt | ss | ff | run |
-|---|---|---|---|---|---|
-| ramp: missing codes, 128 samples | 0 | 0 | 0 | 0 | R1 |
-| ramp: worst code error | 1 LSB | 1 | 1 | 1 | R1 |
-| power (analog, clock, references) | 10 mW at tt | 6.90 | 5.43 | 8.91 | R1 |
-| decision time from the CLK edge, worst of j = 1, 16, 31 at -40 / 85 C | 2.0 ns | 1.48 / 1.82 | 1.69 / 1.95 | 1.38 / 1.80 | T1 |
-| wrong decisions | 0 | 0 | 0 | 0 | T1 |
-| trim step, smallest | 6 mV | 7.59 | 6.34 | 8.16 | T1 |
-| trim step, largest | 9 mV | 7.97 | 7.03 | 8.59 | T1 |
-| trim range above mid-code | 45 mV | 61.8 | 51.4 | 66.2 | T1 |
-| trim range below mid-code | 45 mV | 61.8 | 51.4 | 66.1 | T1 |
-| mid-code trip point, j = 1 / 16 / 31 (budget 1 mV) | | -0.14 / -0.14 / -0.14 | +0.02 / +0.02 / +0.02 | -0.37 / -0.37 / -0.37 | T1 |
-| track-and-hold settling error | 3.125 mV | 0.023 | 0.92 | 0.011 | S1 |
-| ladder recovery after kickback | 1.5 mV | 0.0023 | 0.028 | 0.00005 | S1 |
-| ladder tap error | 0.1 LSB | 0.087 | 0.078 | 0.098 | S1 |
-| bias start-up | 1 us | 0.035 | 0 | 0.072 | S1 |
-| bias settling (ring) | 0.1 mV | 0.00013 | 0.00012 | 0.00013 | S1 |
+| figure | limit | tt schematic | tt drawn | ss schematic | ss drawn | ff schematic | ff drawn | runs |
+|---|---|---|---|---|---|---|---|---|
+@RAMPROWS@
+| decision time from the CLK edge, worst of j = 1, 16, 31 at -40 / 85 C | 2.0 ns | 1.48 / 1.82 | 1.49 / 1.75 | 1.69 / 1.95 | 1.71 / 1.82 | 1.38 / 1.80 | 1.40 / 1.65 | T1, E2 |
+| wrong decisions at -40 / 85 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | T1, E2 |
+| trim step, smallest | 6 mV | 7.59 | 7.47 | 6.34 | 6.03 | 8.16 | 8.22 | T1, E2 |
+| trim step, largest | 9 mV | 7.97 | 7.91 | 7.03 | 6.72 | 8.59 | 8.78 | T1, E2 |
+| trim range above / below mid-code | 45 mV | 61.8 / 61.8 | 60.7 / 60.7 | 51.4 / 51.4 | 49.1 / 49.1 | 66.2 / 66.1 | 66.8 / 66.8 | T1, E2 |
+| mid-code trip point, j = 1 / 16 / 31 (budget 1 mV) | | -0.14 / -0.14 / -0.14 | -0.02 / -0.29 / -0.64 | +0.02 / +0.02 / +0.02 | -0.41 / -0.21 / -0.10 | -0.37 / -0.37 / -0.37 | -0.02 / -0.06 / -0.21 | T1, E2 |
+| track-and-hold settling error | 3.125 mV | 1.04 | | 1.53 | | 0.84 | | H1 |
+| track-and-hold pedestal | 3.125 mV | 0.65 | | 1.26 | | 1.26 | | H1 |
+| hold before the strobe | 30 ps | 127 | | 221 | | 87 | | H1 |
+| CLKL after PHB (launch margin) | 50 ps | 160 | | 311 | | 87 | | H1 |
+| ladder recovery after kickback | 1.5 mV | 0.0023 | | 0.028 | | 0.00005 | | S1 |
+| ladder tap error | 0.1 LSB | 0.087 | | 0.078 | | 0.098 | | S1 |
+| bias start-up | 1 us | 0.035 | | 0 | | 0.072 | | S1 |
+| bias settling (ring) | 0.1 mV | 0.00013 | | 0.00012 | | 0.00013 | | S1 |
+
+The schematic columns of the slice rows are from the slice before it was drawn (run T1:
+tails equal to the bias replica, trim units 0.525 to 0.560 by 0.40 um). The drawn slice
+has tails twice as wide and trim units re-centred on its wiring (0.565 to 0.600 by
+0.54 um); its schematic has not been run at the corners. The track-and-hold, clock,
+ladder and bias are not drawn, so their rows have one column.
 
 Runs:
 
-- S1: `signoff run signoff/flash.toml` on 2026-12-20, schematic; every row but the ramp's.
-  The decision time is the latest of the three slices and of the three latch stages; the
-  three slices lie within 0.06 ns of each other at every corner and temperature.
-  Its decision times and its tt trim figures were taken with the slice benches' earlier
-  tap resistances (see the note on the stale tap resistance); they have not been rerun
-  with the present ones outside CI.
-- L1: `signoff sim signoff/flash.toml slice_trim --corner NAME` at ss and ff on 2026-12-20,
-  schematic, with the tap resistances of the present ladder.
+@RAMPRUNS@
 - T1: `signoff sim signoff/flash.toml slice_trim --corner NAME` and `slice_decide` at the
-  three corners on 2026-12-20, schematic, with the present slice (lvt trim units, 8 um
-  chopper switches); slice_trim also ran at the crossings of `signoff/flash_cross.toml`
-  listed in the note on the trim step over corners. S1 and R1 predate this slice. In a
-  deck of three slices at tt with the chopper swapping every other sample, the 31
-  slices draw 3.33 mW (2.92 mW with the slice of S1), and the bias 0.136 mW.
-- R1: `signoff sim signoff/flash.toml ramp --corner NAME` at the three corners in parallel
-  on 2026-12-20, schematic, the 128-cycle ramp with the solver settings of the note on the
-  ramp's run time. Every error of 1 LSB is a sample near a threshold toward the ends of
-  the range (codes 1 to 8 and 24 to 30 at tt, 1 to 10 and 21 to 30 at ss and ff), 3.1 mV
-  from it at tt and up to 9.4 mV at ss and ff: with the trims at mid-code, the outer
-  thresholds sit that far outward of their ideal places. The cause has not been traced
-  yet, and part of it is the solver's (the note on the ramp's run time shows one such
-  decision turned by the faster settings); it is within the trim range that calibration
-  works in.
+  three corners on 2026-12-20, schematic, before the slice was drawn; slice_trim also ran
+  at the crossings listed in the note on the trim step over corners.
+- E2: `signoff sim signoff/flash.toml slice_decide --corner NAME -j 1` and `slice_trim`
+  at the three corners on 2026-12-21 with the drawn slice.
+- H1: `signoff sim signoff/flash.toml th_settle --corner tt_1v80_27,ss_1v62_m40,ff_1v98_85`
+  on 2026-12-21, with the transmission-gate track-and-hold and the phase loads of the
+  drawn slice; the same bench at the nine crossings of `signoff/flash_cross.toml` met
+  every row (settling at most 2.10 mV at fs_1v62_85, pedestal at most 1.30 mV, hold
+  margin at least 87 ps, launch margin at least 87 ps).
+- S1: `signoff run signoff/flash.toml` on 2026-12-20, schematic (ladder and bias rows;
+  neither block has changed since).
 
-The trim steps meet their limits at every corner, but their largest over smallest ratio
-over the corners and crossings is 1.38 against the plan's budget of 1.35; it stands in
-`signoff/pending` (see the note on the trim step over corners).
+Unmet figures stand in `signoff/pending` with their reasons, as do the rows of the model,
+agreement, logic bench and flow, which are not built yet. The trim step's largest over
+smallest over the corners is 1.46 on the drawn slice against the plan's budget of 1.35
+(see the notes on the trim step over corners and on the drawn slice).
 
-Rows of the model, agreement, logic bench and flow are not built yet; they stand in
-`signoff/pending` with every unmet row.
+## Status of the blocks
+
+| block | schematic | drawn | DRC | LVS | extracted |
+|---|---|---|---|---|---|
+| flash_slice | spice/flash_slice.spice | layout/flash_slice.tcl, 102.0 x 20.0 um | clean in Magic and in the kit's KLayout deck | netgen match | capacitance only; every slice and converter bench uses it |
+| flash_th | spice/flash_th.spice | not drawn | | | |
+| flash_clock | spice/flash_clock.spice | not drawn | | | |
+| flash_ladder | spice/flash_ladder.spice | not drawn | | | |
+| flash_bias | spice/flash_bias.spice | not drawn | | | |
+| flash_logic | rtl/, co-simulated in the converter's decks | not through the flow | | | |
+
+The slice's DRC, LVS and extraction are those of `signoff run signoff/flash_slice.toml`
+(`make slice`), which CI runs with the other configurations.
 
 ## Comparator slice layout
 
@@ -110,26 +119,11 @@ T0 to T15, TH, QIN and DOUT are labelled on their met1 pins. The sizes of the fi
 latch, the trim units and the chopper switches are variables at the top of the script;
 the columns, fingers and pitches follow from them.
 
-Extracted slice (capacitance only) at the three corners (runs E2):
-
-| figure | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 |
-|---|---|---|---|---|
-| decision time, worst of j = 1, 16, 31 at -40 / 85 C | 2.0 ns | 1.49 / 1.75 | 1.71 / 1.82 | 1.40 / 1.65 |
-| wrong or late decisions at -40 / 85 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| trim step, smallest / largest | 6 / 9 mV | 7.47 / 7.91 | 6.03 / 6.72 | 8.22 / 8.78 |
-| trim range above / below mid-code | 45 mV | 60.7 / 60.7 | 49.1 / 49.1 | 66.8 / 66.8 |
-| mid-code trip point, j = 1 / 16 / 31 | | -0.02 / -0.29 / -0.64 | -0.41 / -0.21 / -0.10 | -0.02 / -0.06 / -0.21 |
-
-Wiring that the extraction adds: X and Y 8.95 fF each, OUTP 5.16 fF and OUTN 5.08 fF,
+Wiring that the extraction adds (run E2): X and Y 8.95 fF each, OUTP 5.16 fF and OUTN 5.08 fF,
 PHA 44.1 fF, PHB 23.0 fF, Q 40.2 fF and QB 38.8 fF, the input pairs' gates 26.0 to
 27.6 fF. The drawn slice meets its rows, with little margin on the trim step, but adds
 about 140 uW a slice to the converter's power; see the note on the slice's wiring and
 decision time.
-
-- E1: `signoff sim signoff/flash.toml slice_decide` and `slice_trim --corner tt_1v80_27`
-  on 2026-12-20 with the second layout of the slice, before the present sizes.
-- E2: `signoff sim signoff/flash.toml slice_decide --corner NAME -j 1` and `slice_trim`
-  at the three corners on 2026-12-21 with the present slice.
 
 ## Set-up
 
