@@ -34,7 +34,11 @@ with low res and cap). Each figure names its run, listed below the table.
 
 | figure | limit | tt schematic | tt drawn | ss schematic | ss drawn | ff schematic | ff drawn | runs |
 |---|---|---|---|---|---|---|---|---|
-@RAMPROWS@
+| ramp: missing codes, 128 samples | 0 | 0 | 1 | 0 | 11 | 0 | 0 | R1, R2 |
+| ramp: worst code error | 1 LSB | 1 | 2 | 1 | 10 | 1 | 1 | R1, R2 |
+| power (analog, clock, references) | 10 mW at tt | 6.90 | 12.26 | 5.43 | 9.76 | 8.91 | 15.30 | R1, R2 |
+| held input at comparator 31's threshold (375 mV) | | | 346 | | 230 to 256 | | 370 | R2 |
+| change of the held input in 0.5 ns after the strobe | 3.125 mV | | 1.80 | | 61.8 | | 1.31 | R2 |
 | decision time from the CLK edge, worst of j = 1, 16, 31 at -40 / 85 C | 2.0 ns | 1.48 / 1.82 | 1.49 / 1.75 | 1.69 / 1.95 | 1.71 / 1.82 | 1.38 / 1.80 | 1.40 / 1.65 | T1, E2 |
 | wrong decisions at -40 / 85 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | T1, E2 |
 | trim step, smallest | 6 mV | 7.59 | 7.47 | 6.34 | 6.03 | 8.16 | 8.22 | T1, E2 |
@@ -58,7 +62,14 @@ ladder and bias are not drawn, so their rows have one column.
 
 Runs:
 
-@RAMPRUNS@
+- R1: `signoff sim signoff/flash.toml ramp --corner NAME` at the three corners on
+  2026-12-20, every block a schematic, with the former native-switch track-and-hold, the
+  former clock and the slice before it was drawn.
+- R2: `signoff sim signoff/flash.toml ramp --corner tt_1v80_27,ss_1v62_m40,ff_1v98_85` on
+  2026-12-21 with the drawn slice, the transmission-gate track-and-hold and the present
+  clock; 75 minutes a corner with the three in parallel. The held input falls short of
+  the input, by 8% at tt and by 40% at ss, and that is why the ramp misses codes there
+  (see the note on the held input with the drawn slice).
 - T1: `signoff sim signoff/flash.toml slice_trim --corner NAME` and `slice_decide` at the
   three corners on 2026-12-20, schematic, before the slice was drawn; slice_trim also ran
   at the crossings listed in the note on the trim step over corners.
