@@ -163,20 +163,21 @@ The project needs, on the machine or installed by `.ci/run`:
 ## Bench times in CI
 
 Wall times on an 8-core machine, one thread a run, all corners of a bench in parallel
-(runs S1, L1 and R1 above; CI runs the same commands):
+(runs named in the table; CI runs the same benches). `make signoff` runs the crossings'
+and the slice's configurations beside the converter's, whose ramps take longest.
 
 | bench | runs | time of one run | minutes set |
 |---|---|---|---|
-| ramp, 128 cycles | 3 corners | 47.5 min at tt, 46.8 at ss, 49.0 at ff | 100 |
-| slice_trim | 3 corners | 32 min on the schematic, about 50 min on the drawn slice (run E2) | 60 |
-| slice_decide | 3 corners x 2 temperatures | 2.5 min on the schematic, about 6.5 min on the drawn slice (run E2) | 10 |
-| th_settle, ladder_taps, bias_startup | 3 corners each | under 5 s | 10, 10, 5 |
+| ramp, 128 cycles | 3 corners | 47 to 49 min with every block a schematic (R1), 75 min with the drawn slice (R2) | 140 |
+| slice_trim | 3 corners, and ff_1v62_85 in `signoff/flash_cross.toml` | 32 min on the schematic (T1), about 50 min on the drawn slice (E2) | 90 |
+| slice_decide | 3 corners x 2 temperatures, again for each planted slice fault | 2.5 min on the schematic (T1), about 6.5 min on the drawn slice (E2) | 15 |
+| th_settle, ladder_taps, bias_startup | 3 corners each, th_settle also at 9 crossings | under 5 s | 10, 10, 5 |
 | project's own tests (`make unit`), beside the sign-off | | 13 min | |
 
-Each ramp reads and expands its netlist in under a minute and holds about 3.9 GB, because
-the kit's binned models are copied into every device instance; three corners at once need
-about 12 GB. The note on the ramp's run time gives the solver settings that brought the
-ramp from over 150 minutes to under 50.
+Each ramp holds about 3.9 GB with every block a schematic and about 5 GB with the drawn
+slice, because the kit's binned models are copied into every device instance. The note
+on the ramp's run time gives the solver settings that brought the ramp from over 150
+minutes to under 50 on the schematic.
 
 ## Documents
 
