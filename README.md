@@ -75,6 +75,10 @@ Runs:
   at the crossings listed in the note on the trim step over corners.
 - E2: `signoff sim signoff/flash.toml slice_decide --corner NAME -j 1` and `slice_trim`
   at the three corners on 2026-12-21 with the drawn slice.
+- X2: `signoff sim signoff/flash_cross.toml slice_trim --corner ff_1v62_85` on 2026-12-21
+  with the drawn slice: steps 8.72 to 9.22 mV against the 9 mV limit, ranges +70.8 and
+  -70.9 mV, mid-code trip points +1.11, -0.02 and -1.46 mV at j = 1, 16 and 31. The other
+  slice benches have not run at the crossings on the drawn slice.
 - H1: `signoff sim signoff/flash.toml th_settle --corner tt_1v80_27,ss_1v62_m40,ff_1v98_85`
   on 2026-12-21, with the transmission-gate track-and-hold and the phase loads of the
   drawn slice; the same bench at the nine crossings of `signoff/flash_cross.toml` met
@@ -85,8 +89,9 @@ Runs:
 
 Unmet figures stand in `signoff/pending` with their reasons, as do the rows of the model,
 agreement, logic bench and flow, which are not built yet. The trim step's largest over
-smallest over the corners is 1.46 on the drawn slice against the plan's budget of 1.35
-(see the notes on the trim step over corners and on the drawn slice).
+smallest is 1.53 on the drawn slice over the corners and the crossing ff_1v62_85 (run X2)
+against the plan's budget of 1.35, so its largest step leaves the window there (see the
+notes on the trim step over corners and on the drawn slice).
 
 ## Status of the blocks
 
