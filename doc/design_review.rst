@@ -127,19 +127,23 @@ again against its own figures. The findings keep the numbers of that review.
      - Neutralisers of 2.5 um (from 1 um) on the opposite internal node turn the
        step into common mode; the track-and-hold's capacitance with the slices'
        own input is 3.3 pF a side. See the note on the held-input kick.
-     - Covered: row ``kick`` (``ramp.kick_mv``, five DC levels after the ramp,
-       1/8 LSB) at every corner on the drawn slice. The model's kick by input
-       waits for the model.
+     - Row ``kick`` (``ramp.kick_mv``, five DC levels after the ramp, 1/8 LSB)
+       at every corner on the drawn slice: met at tt and ff (1.8 and 1.3 mV), missed
+       at ss (61.8 mV), where the held input has not settled at the strobe (see
+       the note on the held input with the drawn slice); on ``signoff/pending``.
+       The model's kick by input waits for the model.
    * - 13
      - The trim step left its 6 to 9 mV window at a crossing (9.09 mV at ff,
        1.62 V, 85 C); spread 1.49 over the conditions.
      - serious
      - lvt trim units graded by position, half units, wide chopper switches;
-       re-centred on the drawn slice. The ratio over corners and crossings stays
-       above the plan's 1.35 (see the note on the trim step over corners).
+       re-centred on the drawn slice. Not closed: on the drawn slice the step runs
+       from 6.03 mV (ss_1v62_m40) to 9.22 mV (ff_1v62_85), a ratio of 1.53 against
+       the plan's 1.35 (see the notes on the trim step over corners and on the
+       drawn slice).
      - Covered: ``slice_trim`` rows at every corner; ``trim_step_max`` at ff,
-       1.62 V, 85 C in ``signoff/flash_cross.toml``; ``make crossings``. The
-       ratio is on ``signoff/pending``.
+       1.62 V, 85 C in ``signoff/flash_cross.toml``, which misses and is on
+       ``signoff/pending`` with the ratio.
    * - 14
      - th_settle drove the switches from ideal clocks; with flash_clock's own TRK
        and TRKB the pedestal reached -11.3 mV.

@@ -35,3 +35,12 @@ The smallest step clears its limit by 0.03 mV and the largest by 0.22 mV. The cr
 of `signoff/flash_cross.toml` were not run on the drawn slice. On the schematic the
 largest step at ff, 1.62 V, 85 C lay 2% over that at ff, 1.98 V, 85 C, which would put
 the drawn slice's at about 8.97 mV.
+
+## At the crossing ff, 1.62 V, 85 C
+
+`signoff sim signoff/flash_cross.toml slice_trim --corner ff_1v62_85` on 2026-12-21 gave
+steps of 8.72 to 9.22 mV on the present units, against the 9 mV limit, with ranges of
++70.8 and -70.9 mV. With 6.03 mV at ss, 1.62 V, -40 C the spread over the conditions is
+1.53, wider than the 1.50 of the window itself, so the units alone cannot bring both ends
+inside it. The largest step there is 5% above the locked ff corner's, where on the schematic
+before the slice was drawn it was 2% above. The row stands on the pending list.
