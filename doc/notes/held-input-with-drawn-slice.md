@@ -29,8 +29,12 @@ slice at ff against 37 fF on the schematic, so flash_clock, sized for about 1 pF
 now drives 2.9 pF and the reset starts later in the track phase. Its tails are twice as
 wide, for the decision time, so the charge that the reset returns to the held nodes is
 about twice as large. Either leaves less of the track phase for recovery, and at ss
-recovery is slowest. We have not yet separated the two with a run, and no waveform of
-the extracted top has been read: these figures are the ramp's printed levels only.
+recovery is slowest. In the th_settle deck at ss, 1.62 V, -40 C, PHA falls to 10% of VDD
+0.59 ns after CLK falls with the drawn slice's phase loads and 0.40 ns with the
+schematic slice's (run on 2026-12-21 with the two loads, clock and track-and-hold alone),
+so the reset starts about 0.19 ns later. We have not yet separated the two causes in the
+whole top, and no waveform of the extracted top has been read: the table's figures are
+the ramp's printed levels only.
 
 ## Next
 
