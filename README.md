@@ -109,8 +109,8 @@ The slice's DRC, LVS and extraction are those of `signoff run signoff/flash_slic
 check (DRC clean in Magic and KLayout, LVS match, extraction, pitch, xy_wiring and the
 planted stub caught by xy_wiring).
 
-- C1: `.ci/run` on a clean clone on 2026-12-21, 95 minutes. Its converter rows and slice
-  rows agree with runs R2 and E2; its one failure, trim_step_max at ff_1v62_85 in
+- C1: `.ci/run` on a clean clone on 2026-12-21, 95 minutes. Its converter rows gave the figures of run R2 and its slice
+  rows passed at every corner; its one failure, trim_step_max at ff_1v62_85 in
   `signoff/flash_cross.toml` (9.22 mV, as in run X2), was put on `signoff/pending`
   after it.
 
