@@ -711,8 +711,8 @@ pin_label TH m1 [dict get $dh a] 4.0 1
 set flip 0
 
 # LOGIC CELLS
-proc dtg {x en enb} {
-    set c [tg $x sky130_fd_pr__nfet_01v8 0.42 0.15 sky130_fd_pr__pfet_01v8 0.42 0.15]
+proc dtg {x en enb {w 0.42}} {
+    set c [tg $x sky130_fd_pr__nfet_01v8 $w 0.15 sky130_fd_pr__pfet_01v8 $w 0.15]
     npad [dict get $c n] $en
     ppad [dict get $c p] $enb
     return $c
@@ -820,7 +820,9 @@ set x_cr1 [expr {$x_l2 - 0.5}]
 set x_cr2 [expr {$x_l3 + 0.65}]
 set x_stb3 [expr {$x_l3 + 1.65}]
 set x_cr3 [expr {$x_l3 + 2.65}]
-set x_end [expr {$x_l3 + 9.4}]
+# the chopper drivers take seven columns after the third latch and seven after the DOUT
+# buffer, so the slice ends seven columns later than the SR latch's output
+set x_end [expr {$x_l3 + 16.4}]
 
 both {
     foreach y [list $yl1 $yu1] {hw m2 $y [expr {$x_phal - 0.2}] [expr {$x_l3 + 7.2}] $w_clk}
@@ -892,23 +894,22 @@ via1 [dict get $h1 b] 3.66
 hw m2 3.66 [dict get $h1 b] $x_cr1
 via2 $x_cr1 3.66
 set f0 [dtg $x_l2 $yl1 $yu2]
-set f1 [inv [expr {$x_l2 + 1.0}] 0.42 0.84]
-set f2 [inv [expr {$x_l2 + 2.0}] 0.42 0.84]
-set f3 [dtg [expr {$x_l2 + 3.0}] $yl2 $yu1]
-set f4 [dtg [expr {$x_l2 + 4.0}] $yl2 $yu1]
-set f5 [inv [expr {$x_l2 + 5.0}] 0.42 0.84]
-set f6 [inv [expr {$x_l2 + 6.0}] 0.42 0.84]
-set f7 [dtg [expr {$x_l2 + 7.0}] $yl1 $yu2]
-set f8 [inv [expr {$x_l2 + 8.0}] 0.84 1.68]
-set f9 [inv [expr {$x_l2 + 9.0}] 0.84 1.68]
+set f1 [inv [expr {$x_l2 + 1.0}] 0.84 1.68]     ;# xim, two columns
+set f1b [inv [expr {$x_l2 + 2.0}] 0.84 1.68]
+set f2 [inv [expr {$x_l2 + 3.0}] 0.42 0.84]
+set f3 [dtg [expr {$x_l2 + 4.0}] $yl2 $yu1]
+set f4 [dtg [expr {$x_l2 + 5.0}] $yl2 $yu1 1.68]
+set f5 [inv [expr {$x_l2 + 6.0}] 0.84 1.68]     ;# xis, two columns
+set f5b [inv [expr {$x_l2 + 7.0}] 0.84 1.68]
+set f6 [inv [expr {$x_l2 + 8.0}] 0.42 0.84]
+set f7 [dtg [expr {$x_l2 + 9.0}] $yl1 $yu2]
 foreach {y pins} [list \
-    3.24 [list [dict get $f0 b] [dict get $f1 a] [dict get $f3 b]] \
-    2.82 [list [dict get $f1 y] [dict get $f2 a] [dict get $f4 a]] \
+    3.24 [list [dict get $f0 b] [dict get $f1 a] [dict get $f1b a] [dict get $f3 b]] \
+    2.82 [list [dict get $f1 y] [dict get $f1b y] [dict get $f2 a] [dict get $f4 a]] \
     2.4 [list [dict get $f2 y] [dict get $f3 a]] \
-    3.66 [list [dict get $f4 b] [dict get $f5 a] [dict get $f7 b] [dict get $f8 a]] \
-    2.82 [list [dict get $f5 y] [dict get $f6 a]] \
-    2.4 [list [dict get $f6 y] [dict get $f7 a]] \
-    4.5 [list [dict get $f8 y] [dict get $f9 a]]] {
+    3.66 [list [dict get $f4 b] [dict get $f5 a] [dict get $f5b a] [dict get $f7 b]] \
+    2.82 [list [dict get $f5 y] [dict get $f5b y] [dict get $f6 a]] \
+    2.4 [list [dict get $f6 y] [dict get $f7 a]]] {
     foreach x $pins {via1 $x $y}
     hw m2 $y [lindex $pins 0] [lindex $pins end]
 }
@@ -932,20 +933,52 @@ via2 $x_cr2 3.24
 via2 $x_cr3 3.66
 pin_label DOUT m1 [dict get $do2 y] 5.0 1
 
-# Q and QB to the chopper, on either side of the axis
-# Q and QB to the chopper on met4, 4.8 um apart: they switch against each other at every
-# change of the chopper state
-foreach inv_q [list $f8 $f9] y4 [list [expr {$pitch - 7.6}] 7.6] x_line [list $x_q $x_qb] {
-    set flip 1
-    via1 [dict get $inv_q y] 7.6
-    via2 [dict get $inv_q y] 7.6
-    set flip 0
-    vw m3 [dict get $inv_q y] $y4 [expr {$pitch - 7.6}] 0.34
-    vw m3 [dict get $inv_q y] [expr {$pitch - 8.0}] [expr {$pitch - 7.2}] 0.34
-    via3 [dict get $inv_q y] $y4
-    via3 $x_line $y4
-    hw m4 $y4 $x_line [dict get $inv_q y] 0.3
+# CHOPPER DRIVERS
+# Two columns of the double inverter take S1 (for QB) or S2 (for Q) and drive five more
+# columns; QB's driver lies in the lower half after the third latch, Q's in the upper
+# half after the DOUT buffer. Q and QB run to the chopper on met4, 4.8 um apart: they
+# switch against each other at every change of the chopper state.
+proc drv {x0 yin} {
+    set cols {}
+    for {set k 0} {$k < 7} {incr k} {lappend cols [inv [expr {$x0 + $k}] 0.84 1.68]}
+    set ins [list [dict get [lindex $cols 0] a] [dict get [lindex $cols 1] a]]
+    set mids [list [dict get [lindex $cols 0] y] [dict get [lindex $cols 1] y]]
+    set outs {}
+    foreach c [lrange $cols 2 end] {
+        lappend mids [dict get $c a]
+        lappend outs [dict get $c y]
+    }
+    foreach x $ins {via1 $x $yin}
+    hw m2 $yin [lindex $ins 0] [lindex $ins end]
+    foreach x $mids {via1 $x 5.5}
+    hw m2 5.5 [lindex $mids 0] [lindex $mids end]
+    foreach x $outs {via1 $x 7.6}
+    hw m2 7.6 [lindex $outs 0] [lindex $outs end]
+    return [dict create in0 [lindex $ins 0] out [lindex $outs end]]
 }
+set x_s1c [expr {$x_l3 + 5.5}]   ;# S1 climbs from the flop to the lower half
+set flip 1
+via1 [dict get $f7 b] 4.5
+hw m2 4.5 [dict get $f7 b] $x_s1c
+via2 $x_s1c 4.5
+set dq [drv [expr {$x_l3 + 8.0}] 4.08]
+foreach x [list [dict get $f5 y] [dict get $f5b y]] {via1 $x 4.08}
+hw m2 4.08 [dict get $f5 y] [dict get $dq in0]
+via2 [dict get $dq out] 7.6
+via3 [dict get $dq out] 7.6
+vw m3 [dict get $dq out] 7.2 8.0 0.34   ;# met3 area of the via stack
+hw m4 7.6 $x_q [dict get $dq out] 0.3
+via3 $x_q 7.6
+set flip 0
+set dqb [drv [expr {$x_l3 + 6.0}] 4.5]
+via2 $x_s1c 4.5
+hw m2 4.5 $x_s1c [dict get $dqb in0]
+vw m3 $x_s1c 4.5 [expr {$pitch - 4.5}] 0.34
+via2 [dict get $dqb out] 7.6
+via3 [dict get $dqb out] 7.6
+vw m3 [dict get $dqb out] 7.2 8.0 0.34   ;# met3 area of the via stack
+hw m4 7.6 $x_qb [dict get $dqb out] 0.3
+via3 $x_qb 7.6
 set flip 0
 vw m3 $x_cr1 3.66 [expr {$pitch - 3.66}] 0.34
 vw m3 $x_cr2 5.24 [expr {$pitch - 3.24}] 0.34

@@ -222,19 +222,45 @@ xnb M B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps
 
 
 * Flop loading D at the rising edge of PHB (the falling clock edge), so the chopper moves
-* at the start of tracking and settles through it.
+* at the start of tracking and settles through it. Each swap shares the charge of the
+* first latch's gate nodes between VHP and VHN, and the 50 ohm source needs most of the
+* track phase to restore the held input, so the path from PHB to Q is sized for speed.
 .subckt flash_slice_flop D Q QB PHA PHB VDD VSS
 xtm D M1 PHA PHB VDD VSS flash_slice_tg
-xim M1 M2 VDD VSS flash_slice_inv
+xim1 M1 M2 VDD VSS flash_slice_invx2         ; two double inverters drive the slave's wide switch
+xim2 M1 M2 VDD VSS flash_slice_invx2
 xfm M2 M3 VDD VSS flash_slice_inv
 xtmf M3 M1 PHB PHA VDD VSS flash_slice_tg
-xts M2 S1 PHB PHA VDD VSS flash_slice_tg
-xis S1 S2 VDD VSS flash_slice_inv
+* Slave switch and inverter four times the minimum: with minimum ones S1 rose 0.5 ns
+* after PHB at ss, 1.62 V, -40 C, and the chopper settled 1.5 ns into the 2 ns track phase
+xts M2 S1 PHB PHA VDD VSS flash_slice_tgx4
+xis1 S1 S2 VDD VSS flash_slice_invx2
+xis2 S1 S2 VDD VSS flash_slice_invx2
 xfs S2 S3 VDD VSS flash_slice_inv
 xtsf S3 S1 PHA PHB VDD VSS flash_slice_tg
-xoq S1 Q VDD VSS flash_slice_invx2
-xoqb Q QB VDD VSS flash_slice_invx2
+
+* CHOPPER DRIVERS
+* Q and QB each carry four 8 um nfet gates and four 8 um pfet gates (0.35 um) of the
+* chopper and 47 fF of wiring, about 0.2 pF. QB follows S1 and Q follows S2 through two
+* stages each, so both move within about 0.1 ns of each other; Q as an inverter behind
+* QB, as drawn before, left the two switches of a pair conducting together for about
+* 1 ns at ss, shorting VHP to VHN through the track phase.
+xdqb S1 QB VDD VSS flash_slice_chopdrv
+xdq S2 Q VDD VSS flash_slice_chopdrv
 .ends flash_slice_flop
+
+* Chopper driver: two double inverters, then five (4.2 um nfet, 8.4 um pfet), edges of
+* about 0.2 ns into 0.2 pF at ss, 1.62 V, -40 C; six in the second stage held the input
+* no better there, and one double inverter in the first stage left it 3 mV lower
+.subckt flash_slice_chopdrv A Y VDD VSS
+xp1 A P VDD VSS flash_slice_invx2
+xp2 A P VDD VSS flash_slice_invx2
+x1 P Y VDD VSS flash_slice_invx2
+x2 P Y VDD VSS flash_slice_invx2
+x3 P Y VDD VSS flash_slice_invx2
+x4 P Y VDD VSS flash_slice_invx2
+x5 P Y VDD VSS flash_slice_invx2
+.ends flash_slice_chopdrv
 
 
 * Transmission gate, on while EN is high. Minimum size: it passes rail-level logic into
@@ -244,13 +270,19 @@ xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.
 xp A ENB B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends flash_slice_tg
 
+* Transmission gate four times the minimum, for the flop's slave
+.subckt flash_slice_tgx4 A B EN ENB VDD VSS
+xn A EN B VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.26 ps=3.26
+xp A ENB B VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.26 ps=3.26
+.ends flash_slice_tgx4
+
 * Unit inverter: minimum nfet, pfet twice as wide for about equal edges.
 .subckt flash_slice_inv A Y VDD VSS
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends flash_slice_inv
 
-* Twice the unit inverter, for the chopper gates and the DOUT line
+* Twice the unit inverter, for the flop, the chopper drivers and the DOUT line
 .subckt flash_slice_invx2 A Y VDD VSS
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.26 ps=3.26
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -25,9 +25,10 @@ sample searched, so the chopper has settled a whole cycle earlier. The tests of 
 decision record are unchanged; there the chopper moves in the track phase of x[5], a
 full-scale sample that is not judged, one sample before the first swapped test.
 
-## Open
+## Then
 
-The chopper takes about 2 ns to settle after PHB rises at ss, -40 C, as long as the
-track phase. A converter that changes the chopper state at every sample would take the
-first sample after each change with the chopper still moving. The flop's two output
-inverters (0.84/1.68 um) were sized for the 1 um switches and should grow with them.
+The chopper took about 2 ns to settle after PHB rose at ss, -40 C, as long as the track
+phase, and in the converter it shorted VHP to VHN while it moved. Q and QB now come from
+the slave's two nodes through drivers of their own, and the slave is four times the
+minimum; the note on the held input with the drawn slice has the runs. The search still
+takes x[2], which costs nothing.

@@ -72,7 +72,7 @@ net's total, couplings included):
 | GA1, GA2, GB1, GB2 | 24.1 to 25.9 fF | 26.0 to 27.6 fF |
 
 X and Y grew with the longer trim units (see the note on the trim step of the drawn
-slice). The slice is now 102.0 um long.
+slice). The slice was then 102.0 um long; it is 109.0 um since the chopper got drivers of its own.
 
 ## Figures of the present slice
 
