@@ -208,12 +208,15 @@ echo "power_mw = $&power_mw"
 * 50% crossing of the strobe (PHA) that decides the sample to 0.3, 0.5 and 1.5 ns
 * later. The comparator at that threshold sees its taps move too; their difference is
 * printed beside it. The logic chops each slice at random, so either chopper state
-* appears among the slices.
+* appears among the slices. The held difference at the strobe less the input is the
+* error of the held input with the slices as its load, which th_settle, with linear
+* capacitors for the slices, cannot show.
 let half=v(avdd)[0]/2
 let held=v(xadc.vhp)-v(xadc.vhn)
 let worst=0
 let worst03=0
 let worst15=0
+let worstheld=0
 let level=0
 while level < 5
   let j=16
@@ -243,6 +246,7 @@ while level < 5
     let t05=tstrobe+0.5e-9
     let t15=tstrobe+1.5e-9
     meas tran h0 find held at=$&tstrobe
+    meas tran v0 find v(vid) at=$&tstrobe
     meas tran h03 find held at=$&t03
     meas tran h05 find held at=$&t05
     meas tran h15 find held at=$&t15
@@ -252,9 +256,13 @@ while level < 5
     let k05=(h05-h0)*1000
     let k15=(h15-h0)*1000
     let tap05=(r05-r0)*1000
-    echo "ramp: kick at x[$&k], threshold of j=$&j: held $&h0 V, change $&k03 / $&k05 / $&k15 mV at 0.3 / 0.5 / 1.5 ns, taps $&tap05 mV at 0.5 ns"
+    let herr=(h0-v0)*1000
+    echo "ramp: kick at x[$&k], threshold of j=$&j: held $&h0 V for $&v0 V ($&herr mV), change $&k03 / $&k05 / $&k15 mV at 0.3 / 0.5 / 1.5 ns, taps $&tap05 mV at 0.5 ns"
     if abs(k05) gt worst
       let worst=abs(k05)
+    end
+    if abs(herr) gt worstheld
+      let worstheld=abs(herr)
     end
     if abs(k03) gt worst03
       let worst03=abs(k03)
@@ -269,6 +277,7 @@ end
 echo "kick_mv = $&worst"
 echo "kick_03_mv = $&worst03"
 echo "kick_15_mv = $&worst15"
+echo "held_error_mv = $&worstheld"
 
 * CODES
 set wr_vecnames
