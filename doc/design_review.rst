@@ -128,9 +128,12 @@ again against its own figures. The findings keep the numbers of that review.
        step into common mode; the track-and-hold's capacitance with the slices'
        own input is 3.3 pF a side. See the note on the held-input kick.
      - Row ``kick`` (``ramp.kick_mv``, five DC levels after the ramp, 1/8 LSB)
-       at every corner on the drawn slice: met at tt and ff (1.8 and 1.3 mV), missed
-       at ss (61.8 mV), where the held input has not settled at the strobe (see
-       the note on the held input with the drawn slice); on ``signoff/pending``.
+       at every corner on the drawn slice: met, 1.20, 1.36 and 0.65 mV at tt, ss
+       and ff (run R3 of the README). The kick before PHA's 50% crossing is not in
+       that row; the project's row ``held_error`` (the held input less the input
+       at the strobe, same levels) takes it with the track-and-hold's pedestal and
+       the chopper's swaps: 3.38, 23.7 and 1.24 mV, missed at tt and ss and on
+       ``signoff/pending`` (see the note on the held input with the drawn slice).
        The model's kick by input waits for the model.
    * - 13
      - The trim step left its 6 to 9 mV window at a crossing (9.09 mV at ff,
