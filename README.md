@@ -87,9 +87,10 @@ Runs:
   of their own, slave four times the minimum). The trim rows came out as in E2 to within
   0.05 mV.
 - X2: `signoff sim signoff/flash_cross.toml slice_trim --corner ff_1v62_85` on 2026-12-21
-  with the drawn slice: steps 8.72 to 9.22 mV against the 9 mV limit, ranges +70.8 and
-  -70.9 mV, mid-code trip points +1.11, -0.02 and -1.46 mV at j = 1, 16 and 31. The other
-  slice benches have not run at the crossings on the drawn slice.
+  with the slice as drawn before its chopper drivers (its first latch and trim units are
+  unchanged since): steps 8.72 to 9.22 mV against the 9 mV limit, ranges +70.8 and
+  -70.9 mV, mid-code trip points +1.11, -0.02 and -1.46 mV at j = 1, 16 and 31. slice_decide ran at the nine
+  crossings in run X3; slice_trim has not run at the other crossings on the drawn slice.
 - X3: `signoff sim signoff/flash_cross.toml slice_decide --corner` at the nine crossings
   on 2026-12-21 with the slice as drawn now: no wrong decision and at most 1.85 ns
   (ss_1v98_m40) at eight of them; 11 wrong decisions at ff_1v98_85_rchigh, where the
@@ -112,7 +113,10 @@ the ramp meets its rows at the three corners (run R3), but the converter takes 1
 tt against 10, and at ss the held input comes out 3 to 6% short of the input at the
 strobe (23.7 mV at -375 mV), which the project's own row held_error shows and th_settle,
 with linear capacitors for the slices, cannot. At the crossing ff_1v98_85_rchigh the
-slice's first latch does not reach its rails within the half period (run X3).
+slice's first latch does not reach its rails within the half period (run X3). Not run on
+the slice as drawn now: `make corners` (the 30-sample mismatch run at each corner),
+`make solver` (finding 17 of the design review) and slice_trim at the crossings other
+than ff_1v62_85.
 
 ## Status of the blocks
 
@@ -189,7 +193,8 @@ The project needs, on the machine or installed by `.ci/run`:
 | `make test` | the test command: the project's own tests and, beside them, `signoff run` on each configuration in `signoff/` |
 | `make logic` | compiles the logic for ngspice's d_cosim (`build/logic/flash_logic.vvp`) |
 | `make slice` | draws the comparator slice (`layout/flash_slice.tcl` in Magic, into `build/slice/`) and signs it off alone (`signoff/flash_slice.toml`) |
-| `make corners`, `make model`, `make cal`, `make flow`, `make datasheet` | not built yet; they say so and exit non-zero |
+| `make corners`, `make crossings`, `make solver` | the slice benches and a 30-sample mismatch run at the three corners; the shortest benches at the nine crossings; the ramp's solver settings against tighter ones (all outside CI) |
+| `make model`, `make cal`, `make flow`, `make datasheet` | not built yet; they say so and exit non-zero |
 
 `signoff sim signoff/flash.toml BENCH --corner NAME` runs one bench at one corner.
 
