@@ -79,3 +79,14 @@ track-and-hold's pedestal with the slices' nonlinear load and the first latches'
 kick, both of which follow the input. th_settle, with linear capacitors, shows 1.3 mV of
 pedestal; the ramp now prints the held input less the input at the strobe as
 held_error_mv, a row of the project's own.
+
+## Open
+
+- At ss the swaps still end late in the track phase. PHA and PHB cannot move (their
+  order serves the first hold latch), so an earlier swap needs a clock of the flops' own,
+  for example a lightly loaded copy of PHB, which the slice does not have yet.
+- The pedestal on the slices' load is not what th_settle shows with linear capacitors;
+  the dummy was sized there. A track-and-hold bench loaded with the extracted slices
+  would size it on the real load.
+- The drivers' five columns were not trimmed for power: K4 and a run with six columns
+  held the input alike, and fewer were not tried.
