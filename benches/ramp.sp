@@ -241,6 +241,17 @@ while level < 5
   while n < 3
     let k=8+ramp_samples+3*level+n
     let edge=k+1
+    * A meas that fails leaves its vector as it was, so each is set first to a value
+    * that fails the rows: -1 s makes every find below fail too, and the held values
+    * then differ from each other and from the input by 2 V.
+    let tstrobe=-1
+    let h0=1
+    let v0=-1
+    let h03=-1
+    let h05=-1
+    let h15=-1
+    let r0=1
+    let r05=-1
     meas tran tstrobe when v(xadc.pha)=$&half rise=$&edge
     let t03=tstrobe+0.3e-9
     let t05=tstrobe+0.5e-9
