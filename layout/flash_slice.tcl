@@ -956,6 +956,14 @@ proc drv {x0 yin} {
     hw m2 7.6 [lindex $outs 0] [lindex $outs end]
     return [dict create in0 [lindex $ins 0] out [lindex $outs end]]
 }
+proc to_chopper {x_out x_line} {
+    # the driver's output up to met4 at y = 7.6 and across to the chopper's line
+    via2 $x_out 7.6
+    via3 $x_out 7.6
+    vw m3 $x_out 7.2 8.0 0.34   ;# met3 area of the via stack
+    hw m4 7.6 $x_line $x_out 0.3
+    via3 $x_line 7.6
+}
 set x_s1c [expr {$x_l3 + 5.5}]   ;# S1 climbs from the flop to the lower half
 set flip 1
 via1 [dict get $f7 b] 4.5
@@ -964,21 +972,13 @@ via2 $x_s1c 4.5
 set dq [drv [expr {$x_l3 + 8.0}] 4.08]
 foreach x [list [dict get $f5 y] [dict get $f5b y]] {via1 $x 4.08}
 hw m2 4.08 [dict get $f5 y] [dict get $dq in0]
-via2 [dict get $dq out] 7.6
-via3 [dict get $dq out] 7.6
-vw m3 [dict get $dq out] 7.2 8.0 0.34   ;# met3 area of the via stack
-hw m4 7.6 $x_q [dict get $dq out] 0.3
-via3 $x_q 7.6
+to_chopper [dict get $dq out] $x_q
 set flip 0
 set dqb [drv [expr {$x_l3 + 6.0}] 4.5]
 via2 $x_s1c 4.5
 hw m2 4.5 $x_s1c [dict get $dqb in0]
 vw m3 $x_s1c 4.5 [expr {$pitch - 4.5}] 0.34
-via2 [dict get $dqb out] 7.6
-via3 [dict get $dqb out] 7.6
-vw m3 [dict get $dqb out] 7.2 8.0 0.34   ;# met3 area of the via stack
-hw m4 7.6 $x_qb [dict get $dqb out] 0.3
-via3 $x_qb 7.6
+to_chopper [dict get $dqb out] $x_qb
 set flip 0
 vw m3 $x_cr1 3.66 [expr {$pitch - 3.66}] 0.34
 vw m3 $x_cr2 5.24 [expr {$pitch - 3.24}] 0.34
