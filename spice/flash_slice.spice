@@ -250,8 +250,9 @@ xdq S2 Q VDD VSS flash_slice_chopdrv
 .ends flash_slice_flop
 
 * Chopper driver: two double inverters, then five (4.2 um nfet, 8.4 um pfet), edges of
-* about 0.2 ns into 0.2 pF at ss, 1.62 V, -40 C; six in the second stage held the input
-* no better there, and one double inverter in the first stage left it 3 mV lower
+* 0.2 to 0.3 ns into 0.2 pF at ss, 1.62 V, -40 C. Six in the second stage held the input
+* no better there, and one double inverter in the first stage left it about 1.5 mV lower
+* (scratch runs of the whole top, in the note on the held input with the drawn slice)
 .subckt flash_slice_chopdrv A Y VDD VSS
 xp1 A P VDD VSS flash_slice_invx2
 xp2 A P VDD VSS flash_slice_invx2

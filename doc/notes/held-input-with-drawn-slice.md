@@ -46,9 +46,10 @@ made from the ramp's deck on 2026-12-21 and not kept.
 | K3 | Q and QB from S1 and S2, 4/8 um drivers | 1.4 to 1.6 ns | 322 to 350 mV |
 | K4 | as K3, slave and predrivers doubled | 1.1 to 1.25 ns | 353 to 361 mV |
 | K5 | drawn as K4, PHA's fall and PHB's rise sped up | 1.0 to 1.15 ns | 355 to 362 mV |
+| K5a | as K5, predrivers alone doubled | 0.9 to 1.1 ns | 356 to 363 mV |
 | K6 | as K5, slave path and predrivers four times the minimum | 0.8 to 0.9 ns | 362 to 365 mV |
 
-K3, K4 and K6 changed the extracted netlist of the drawn slice by hand; K5 is an
+K3, K4, K5a and K6 changed the extracted netlist of the drawn slice by hand; K5 is an
 extraction of the layout. What was built (spice/flash_slice.spice and
 layout/flash_slice.tcl):
 
