@@ -130,7 +130,7 @@ than ff_1v62_85.
 | flash_logic | rtl/, co-simulated in the converter's decks | not through the flow | | | |
 
 The slice's DRC, LVS and extraction are those of `signoff run signoff/flash_slice.toml`
-(`make slice`), which CI runs with the other configurations; in run C1 it passed every
+(`make slice`), which CI runs with the other configurations; in runs C1 and C2 it passed every
 check (DRC clean in Magic and KLayout, LVS match, extraction, pitch, xy_wiring and the
 planted stub caught by xy_wiring).
 
@@ -138,6 +138,11 @@ planted stub caught by xy_wiring).
   rows passed at every corner; its one failure, trim_step_max at ff_1v62_85 in
   `signoff/flash_cross.toml` (9.22 mV, as in run X2), was put on `signoff/pending`
   after it.
+- C2: `.ci/run` on a clean clone of 5cfac56 on 2026-12-21, 92 minutes, with the slice as
+  drawn now: `flash_slice` SIGNOFF PASS; `flash_cross` and `flash` SIGNOFF OPEN, every
+  failure on `signoff/pending`. Its converter rows repeated the figures of run R3, the
+  planted stub was caught by decide_errors (9 to 10 wrong decisions at every corner),
+  and at ff_1v62_85 the largest trim step was 9.22 mV, as in run X2.
 
 ## Comparator slice layout
 
