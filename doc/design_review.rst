@@ -128,11 +128,11 @@ again against its own figures. The findings keep the numbers of that review.
        step into common mode; the track-and-hold's capacitance with the slices'
        own input is 3.3 pF a side. See the note on the held-input kick.
      - Row ``kick`` (``ramp.kick_mv``, five DC levels after the ramp, 1/8 LSB)
-       at every corner on the drawn slice: met, 1.20, 1.36 and 0.65 mV at tt, ss
-       and ff (run R3 of the README). The kick before PHA's 50% crossing is not in
+       at every corner on the drawn slice: met, 1.20, 1.50 and 0.65 mV at tt, ss
+       and ff (run R4 of the README). The kick before PHA's 50% crossing is not in
        that row; the project's row ``held_error`` (the held input less the input
        at the strobe, same levels) takes it with the track-and-hold's pedestal and
-       the chopper's swaps: 3.38, 23.7 and 1.24 mV, missed at tt and ss and on
+       the chopper's swaps: 3.35, 23.8 and 1.24 mV, missed at tt and ss and on
        ``signoff/pending`` (see the note on the held input with the drawn slice).
        The model's kick by input waits for the model.
    * - 13
@@ -165,7 +165,9 @@ again against its own figures. The findings keep the numbers of that review.
        input, with the end slices' inputs about their own trip points; flash_clock
        reaches PHA in two stages.
      - Covered: ``decide_time`` and ``decide_errors`` at every corner on the
-       drawn slice.
+       drawn slice, and ``decide_errors`` at ff_1v98_85_rchigh in
+       ``signoff/flash_cross.toml``, where the bias gives its least tail current
+       (see the note on the tail bias at ff with high resistors).
    * - 16
      - CLKL rose 9 to 30 ps before PHB closed the slice flop's master.
      - moderate

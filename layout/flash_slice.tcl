@@ -374,10 +374,10 @@ foreach net {VHP VHN} x_line [list $x_v1 $x_v2] y1 [list $ycross $ycross2] y2 [l
 # Lower half from the chopper on: climbs of the chopper outputs, tails, climbs of SA and SB,
 # guard ring, input pairs between dummies with the neutralisation over them, regeneration
 # column with the climbs of OUTN and OUTP over its own strips, precharge columns, DONEY
-# buffer, trim units, climbs of SH, DONEY and DONEX, other side of the ring. Every fF on X,
-# Y, OUTP or OUTN slows the decision (about 0.04 ns each at tt, 85 C), so X is one narrow
-# track with no neighbour, OUTN and OUTP never run side by side, DONEY crosses the latch
-# above the pfets and the strobe comes in on the axis.
+# buffer, trim units, climb of SH, other side of the ring. Every fF on X, Y, OUTP or OUTN
+# slows the decision (about 0.04 ns each at tt, 85 C), so X is one narrow track with no
+# neighbour, OUTN and OUTP never run side by side, DONEY crosses the latch above the pfets
+# and the strobe comes in on the axis.
 set y_sa 1.98
 set y_sb 2.4            ;# and TA in the tails
 set y_x 3.24
@@ -387,7 +387,7 @@ set y_nt 4.3            ;# neutralisation, over the input pairs
 set y_vbn 4.34
 set y_phat 4.76         ;# strobe into the tails
 set y_ntop 5.3          ;# regeneration, late discharge and buffer nfets end here, near their pfets
-set y_donex 5.66
+set y_ldg 5.66          ;# late discharge gate, from the buffer beside it
 set y_ga2 6.4
 set y_gb1 6.82
 set y_pha 6.14          ;# strobe into the latch
@@ -489,9 +489,7 @@ set x_pc [expr {$x_trim + 3.5 * $trim_pitch}]
 set x_half [expr {$x_trim + [llength $trim_w] * $trim_pitch}]
 set x_vr [expr {$x_half + 0.85}]
 set x_shc [expr {$x_vr + 0.7}]
-set x_c9 [expr {$x_shc + 1.2}]
-set x_c10 [expr {$x_c9 + 2.0}]
-set x_ring2 [expr {$x_c10 + 1.2}]
+set x_ring2 [expr {$x_shc + 1.2}]
 set x_dj [expr {$x_ring2 + 0.7}]
 set x_dh [expr {$x_dj + 0.9}]
 
@@ -601,13 +599,13 @@ both {
     set pin_a [npin $n3 [expr {[dict get $p5 pb] + 0.125}]]
     ppin $p5 [expr {[dict get $p5 pb] - 0.2}]
 
-    # column B: xdx under xpx, both on X; DONEX below the strobe on the gate pins
+    # column B: xdx under xpx, both on X; DONEY below the strobe on the gate pins
     set dx [fet sky130_fd_pr__nfet_01v8 $ld_w $ld_l $x_lb $y_ntop t]
     set px [fet sky130_fd_pr__pfet_01v8 $px_w $px_l $x_lb $ypt t topc 0 botc 1]
     set xb [dlink $dx $px 0]
     to_vdd $px 1
-    set pin_b [npin $dx [expr {$y_donex + 0.16}]]
-    ppin $px [expr {$y_donex + 0.3}]
+    set pin_b [npin $dx [expr {$y_ldg + 0.16}]]
+    ppin $px [expr {$y_ldg + 0.3}]
     bridge $n3 1 $dx 0 [expr {$y_ntop - min($rn_w, $ld_w)}] $y_ntop
     vw m1 $xb [expr {$y_x - 0.16}] [dict get $dx yb] 0.26
 
@@ -657,8 +655,8 @@ both {
     hw m2 $y_outn $x_c7 [dict get $bd a]
     via1 $pin_a $y_outp
     hw m2 $y_outp $x_c7 $pin_a
-    via1 $pin_b $y_donex
-    hw m2 $y_donex $pin_b $x_c10
+    foreach x [list $pin_b [dict get $bd y]] {via1 $x $y_ldg}
+    hw m2 $y_ldg $pin_b [dict get $bd y]
     via1 [dict get $bd y] $yu2
     hw m2 $yu2 [dict get $bd y] $x_dj
     via1 $x_dj $yu2
@@ -698,8 +696,6 @@ climb $x_sa $y_sa [expr {$top - $y_sb}]
 climb $x_sb $y_sb [expr {$top - $y_sa}]
 climb $x_c7 $y_outn [expr {$top - $y_outp}]
 climb $x_c8 $y_outp [expr {$top - $y_outn}]
-climb $x_c9 $yu2 [expr {$top - $y_donex}]
-climb $x_c10 $y_donex [expr {$top - $yu2}]
 climb $x_shc 2.665 [expr {$top - 2.665}]
 
 # TH driver, upper half, beside the climb of SH

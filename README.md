@@ -34,18 +34,18 @@ with low res and cap). Each figure names its run, listed below the table.
 
 | figure | limit | tt schematic | tt drawn | ss schematic | ss drawn | ff schematic | ff drawn | runs |
 |---|---|---|---|---|---|---|---|---|
-| ramp: missing codes, 128 samples | 0 | 0 | 0 | 0 | 0 | 0 | 0 | R1, R3 |
-| ramp: worst code error | 1 LSB | 1 | 1 | 1 | 1 | 1 | 1 | R1, R3 |
-| power (analog, clock, references) | 10 mW at tt | 6.90 | 13.33 | 5.43 | 10.61 | 8.91 | 16.78 | R1, R3 |
-| held input at comparator 31's threshold (375 mV) | | | 373.0 to 373.5 | | 357.7 to 360.3 | | 376.0 | R3 |
-| held input less the input at the strobe, five DC levels | 3.125 mV | | 3.38 | | 23.7 | | 1.24 | R3 |
-| change of the held input in 0.5 ns after the strobe | 3.125 mV | | 1.20 | | 1.36 | | 0.65 | R3 |
-| decision time from the CLK edge, worst of j = 1, 16, 31 at -40 / 85 C | 2.0 ns | 1.48 / 1.82 | 1.49 / 1.75 | 1.69 / 1.95 | 1.71 / 1.83 | 1.38 / 1.80 | 1.41 / 1.65 | T1, E3 |
-| wrong decisions at -40 / 85 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | T1, E3 |
-| trim step, smallest | 6 mV | 7.59 | 7.47 | 6.34 | 6.03 | 8.16 | 8.22 | T1, E3 |
-| trim step, largest | 9 mV | 7.97 | 7.91 | 7.03 | 6.72 | 8.59 | 8.78 | T1, E3 |
-| trim range above / below mid-code | 45 mV | 61.8 / 61.8 | 60.7 / 60.7 | 51.4 / 51.4 | 49.1 / 49.1 | 66.2 / 66.1 | 66.8 / 66.8 | T1, E3 |
-| mid-code trip point, j = 1 / 16 / 31 (budget 1 mV) | | -0.14 / -0.14 / -0.14 | -0.02 / -0.29 / -0.64 | +0.02 / +0.02 / +0.02 | -0.41 / -0.21 / -0.10 | -0.37 / -0.37 / -0.37 | +0.02 / -0.06 / -0.21 | T1, E3 |
+| ramp: missing codes, 128 samples | 0 | 0 | 0 | 0 | 0 | 0 | 0 | R1, R4 |
+| ramp: worst code error | 1 LSB | 1 | 1 | 1 | 1 | 1 | 1 | R1, R4 |
+| power (analog, clock, references) | 10 mW at tt | 6.90 | 13.19 | 5.43 | 10.50 | 8.91 | 16.60 | R1, R4 |
+| held input at comparator 31's threshold (375 mV) | | | 373.0 to 373.5 | | 357.5 to 360.2 | | 376.0 | R4 |
+| held input less the input at the strobe, five DC levels | 3.125 mV | | 3.35 | | 23.8 | | 1.24 | R4 |
+| change of the held input in 0.5 ns after the strobe | 3.125 mV | | 1.20 | | 1.50 | | 0.65 | R4 |
+| decision time from the CLK edge, worst of j = 1, 16, 31 at -40 / 85 C | 2.0 ns | 1.48 / 1.82 | 1.49 / 1.72 | 1.69 / 1.95 | 1.71 / 1.86 | 1.38 / 1.80 | 1.37 / 1.60 | T1, E5 |
+| wrong decisions at -40 / 85 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | T1, E5 |
+| trim step, smallest | 6 mV | 7.59 | 7.47 | 6.34 | 6.03 | 8.16 | 8.22 | T1, E5 |
+| trim step, largest | 9 mV | 7.97 | 7.91 | 7.03 | 6.72 | 8.59 | 8.78 | T1, E5 |
+| trim range above / below mid-code | 45 mV | 61.8 / 61.8 | 60.6 / 60.6 | 51.4 / 51.4 | 49.0 / 49.1 | 66.2 / 66.1 | 66.7 / 66.7 | T1, E5 |
+| mid-code trip point, j = 1 / 16 / 31 (budget 1 mV) | | -0.14 / -0.14 / -0.14 | +0.37 / +0.10 / -0.25 | +0.02 / +0.02 / +0.02 | -0.14 / +0.06 / +0.21 | -0.37 / -0.37 / -0.37 | +0.45 / +0.37 / +0.21 | T1, E5 |
 | track-and-hold settling error | 3.125 mV | 1.04 | | 1.53 | | 0.84 | | H1 |
 | track-and-hold pedestal | 3.125 mV | 0.65 | | 1.26 | | 1.26 | | H1 |
 | hold before the strobe | 30 ps | 127 | | 221 | | 87 | | H1 |
@@ -72,10 +72,17 @@ Runs:
   12.26 mW at tt; the held input reached only 346 mV at tt and 230 to 256 mV at ss for
   375 mV (see the note on the held input with the drawn slice).
 - R3: `signoff sim signoff/flash.toml ramp --corner tt_1v80_27,ss_1v62_m40,ff_1v98_85 -j 3`
-  on 2026-12-21 with the slice as drawn now, the transmission-gate track-and-hold and the
-  present clock; 95 minutes with slice_decide and slice_trim running beside it. The
-  held input less the input is printed for the second and third samples of each DC
-  level, one and two samples after a step of 0.175 to 0.2 V.
+  on 2026-12-21 with the slice as drawn before its late discharge took its own side, the
+  transmission-gate track-and-hold and the present clock; 95 minutes with slice_decide
+  and slice_trim running beside it. The held input less the input is printed for the
+  second and third samples of each DC level, one and two samples after a step of 0.175
+  to 0.2 V. Its figures: 0 missing
+  codes and worst error 1 LSB at each corner, 13.33 / 10.61 / 16.78 mW, held input at
+  375 mV 373.0 to 373.5 / 357.7 to 360.3 / 376.0 mV, held_error 3.38 / 23.7 / 1.24 mV,
+  kick 1.20 / 1.36 / 0.65 mV at tt / ss / ff.
+- R4: the same command as R3 on 2026-12-21 with the slice as drawn now, its late
+  discharge on its own side, with the slice benches of runs E5 and X5 running beside
+  it; 91 minutes.
 - T1: `signoff sim signoff/flash.toml slice_trim --corner NAME` and `slice_decide` at the
   three corners on 2026-12-20, schematic, before the slice was drawn; slice_trim also ran
   at the crossings listed in the note on the trim step over corners.
@@ -83,19 +90,33 @@ Runs:
   at the three corners on 2026-12-21 with the drawn slice whose chopper was driven by one
   double inverter for Q and another behind it for QB.
 - E3: `signoff sim signoff/flash.toml slice_decide --corner tt_1v80_27,ss_1v62_m40,ff_1v98_85 -j 3`
-  and `slice_trim` likewise, on 2026-12-21 with the slice as drawn now (chopper drivers
-  of their own, slave four times the minimum). The trim rows came out as in E2 to within
-  0.05 mV.
+  and `slice_trim` likewise, on 2026-12-21 with the slice as drawn before its late
+  discharge took its own side (chopper drivers of their own, slave four times the
+  minimum). The trim rows came out as in E2 to within 0.05 mV.
+- E4: `signoff sim signoff/flash.toml slice_decide` at the three corners on 2026-12-21
+  with a first attempt at the outputs' fall at ff_1v98_85_rchigh, pull-downs on OUTP
+  and OUTN: one decision late at ss_1v62_m40, 85 C; not kept (see the note on the tail
+  bias at ff with high resistors).
+- E5: `signoff sim signoff/flash.toml slice_decide` and `slice_trim` at the three corners
+  on 2026-12-21 with the slice as drawn now, its late discharge on its own side.
 - X2: `signoff sim signoff/flash_cross.toml slice_trim --corner ff_1v62_85` on 2026-12-21
-  with the slice as drawn before its chopper drivers (its first latch and trim units are
+  with the slice as drawn before its chopper drivers (its trim units and X and Y are
   unchanged since): steps 8.72 to 9.22 mV against the 9 mV limit, ranges +70.8 and
   -70.9 mV, mid-code trip points +1.11, -0.02 and -1.46 mV at j = 1, 16 and 31. slice_decide ran at the nine
   crossings in run X3; slice_trim has not run at the other crossings on the drawn slice.
 - X3: `signoff sim signoff/flash_cross.toml slice_decide --corner` at the nine crossings
-  on 2026-12-21 with the slice as drawn now: no wrong decision and at most 1.85 ns
-  (ss_1v98_m40) at eight of them; 11 wrong decisions at ff_1v98_85_rchigh, where the
-  first latches' outputs stop short of ground (see the note on the tail bias at ff with
-  high resistors).
+  on 2026-12-21 with the slice as drawn before its late discharge took its own side: no
+  wrong decision and at most 1.85 ns (ss_1v98_m40) at eight of them; 11 wrong decisions
+  at ff_1v98_85_rchigh, where the first latches' outputs stopped short of ground (see
+  the note on the tail bias at ff with high resistors).
+- X4: `signoff sim signoff/flash_cross.toml slice_decide --corner ff_1v98_85_rchigh` on
+  2026-12-21 with the pull-downs of run E4: no wrong decision, 1.93 ns.
+- X5: `signoff sim signoff/flash_cross.toml slice_decide --corner` at the nine crossings,
+  and `slice_trim --corner ff_1v62_85`, on 2026-12-21 with the slice as drawn now: no
+  wrong decision at any of them, at most 1.96 ns (ff_1v98_85_rchigh, 1.82 ns at
+  ss_1v98_m40); at ff_1v62_85 trim steps 8.78 to 9.22 mV against the 9 mV limit, ranges
+  +71.25 and -71.25 mV, mid-code trip points +0.49, -0.53 and -2.01 mV at j = 1, 16
+  and 31.
 - H1: `signoff sim signoff/flash.toml th_settle --corner tt_1v80_27,ss_1v62_m40,ff_1v98_85`
   on 2026-12-21, with the transmission-gate track-and-hold and the phase loads of the
   drawn slice; the same bench at the nine crossings of `signoff/flash_cross.toml` met
@@ -106,23 +127,25 @@ Runs:
 
 Unmet figures stand in `signoff/pending` with their reasons, as do the rows of the model,
 agreement, logic bench and flow, which are not built yet. The trim step's largest over
-smallest is 1.53 on the drawn slice over the corners and the crossing ff_1v62_85 (run X2)
-against the plan's budget of 1.35, so its largest step leaves the window there (see the
-notes on the trim step over corners and on the drawn slice). With the slice as drawn now
-the ramp meets its rows at the three corners (run R3), but the converter takes 13.33 mW at
+smallest is 1.53 on the drawn slice over the corners and the crossing ff_1v62_85 (runs E5
+and X5) against the plan's budget of 1.35, so its largest step leaves the window there
+(see the notes on the trim step over corners and on the drawn slice). With the slice as drawn now
+the ramp meets its rows at the three corners (run R4), but the converter takes 13.19 mW at
 tt against 10, and at ss the held input comes out 3 to 6% short of the input at the
-strobe (23.7 mV at -375 mV), which the project's own row held_error shows and th_settle,
+strobe (23.8 mV at -375 mV), which the project's own row held_error shows and th_settle,
 with linear capacitors for the slices, cannot. At the crossing ff_1v98_85_rchigh the
-slice's first latch does not reach its rails within the half period (run X3). Not run on
-the slice as drawn now: `make corners` (the 30-sample mismatch run at each corner),
-`make solver` (finding 17 of the design review) and slice_trim at the crossings other
-than ff_1v62_85.
+first latch's outputs stopped short of ground (run X3) until its late discharge was
+turned to its own side; the slice now decides at all nine crossings (run X5). There, at
+ff_1v62_85, the mid-code trip point of slice 31 is -2.01 mV against the plan's 1 mV
+budget of systematic offset, well inside the trim range. Not run on the slice as drawn
+now: `make corners` (the 30-sample mismatch run at each corner), `make solver` (finding
+17 of the design review) and slice_trim at the crossings other than ff_1v62_85.
 
 ## Status of the blocks
 
 | block | schematic | drawn | DRC | LVS | extracted |
 |---|---|---|---|---|---|
-| flash_slice | spice/flash_slice.spice | layout/flash_slice.tcl, 109.0 x 20.0 um | clean in Magic and in the kit's KLayout deck | netgen match | capacitance only; every slice and converter bench uses it |
+| flash_slice | spice/flash_slice.spice | layout/flash_slice.tcl, 106.0 x 20.0 um | clean in Magic and in the kit's KLayout deck | netgen match | capacitance only; every slice and converter bench uses it |
 | flash_th | spice/flash_th.spice | not drawn | | | |
 | flash_clock | spice/flash_clock.spice | not drawn | | | |
 | flash_ladder | spice/flash_ladder.spice | not drawn | | | |
@@ -147,7 +170,7 @@ planted stub caught by xy_wiring).
 ## Comparator slice layout
 
 `layout/flash_slice.tcl` draws the slice in Magic from the kit's device generators
-(`make slice`). It is 109.0 um wide and 20.0 um high (2180 um2), and 20 um is its pitch
+(`make slice`). It is 106.0 um wide and 20.0 um high (2120 um2), and 20 um is its pitch
 in the stack of 31 along the ladder. The slice is mirrored about its middle, the first
 latch's axis: the X side of the first latch, its trim units and the A halves of the
 chopper lie in the lower half, their mirror images in the upper half. The input pairs
@@ -161,20 +184,20 @@ Nets that run through the stack are at the same place in every slice:
 
 | net | drawn as | x (um) |
 |---|---|---|
-| VSS | met1 rails on both edges (abutting), met3 straps | 0.35 and 107.95 |
-| VDD | met1 rail on the axis, met3 straps | 1.05 and 108.65 |
+| VSS | met1 rails on both edges (abutting), met3 straps | 0.35 and 104.95 |
+| VDD | met1 rail on the axis, met3 straps | 1.05 and 105.65 |
 | VHP, VHN | met3 lines, full height | 19.35, 20.05 |
 | VBN | met3 line, full height | 41.9 |
-| PHA, PHB | met3 lines, full height | 78.38, 79.78 |
+| PHA, PHB | met3 lines, full height | 75.18, 76.58 |
 | RJ, RK | met2 from the left edge, at y = 4.4 and 15.6 um | 0 |
 
 T0 to T15, TH, QIN and DOUT are labelled on their met1 pins. The sizes of the first
 latch, the trim units and the chopper switches are variables at the top of the script;
 the columns, fingers and pitches follow from them.
 
-Wiring that the extraction adds (run E3): X and Y 8.95 fF each, OUTP 5.16 fF and OUTN 5.08 fF,
-PHA 44.7 fF, PHB 23.1 fF, Q 47.6 fF and QB 46.8 fF, the input pairs' gates 26.0 to
-27.6 fF. Q and QB gained 7 fF when their drivers moved to the right end of the slice. The drawn slice meets its rows, with little margin on the trim step, but adds
+Wiring that the extraction adds (run E5): X 8.96 fF and Y 8.95 fF, OUTP 5.14 fF and OUTN
+5.06 fF, DONEX and DONEY 6.7 fF each, PHA 43.2 fF, PHB 23.1 fF, Q 47.3 fF and QB 46.4 fF,
+the input pairs' gates 26.0 to 27.6 fF. Q and QB gained 7 fF when their drivers moved to the right end of the slice. The drawn slice meets its rows, with little margin on the trim step, but adds
 about 140 uW a slice to the converter's power; see the note on the slice's wiring and
 decision time.
 

@@ -12,7 +12,7 @@ ramp's outer thresholds 3 to 9 mV outward.
 At the strobe each slice far from its threshold steers its whole tail current into one
 input device of each pair. On the VHP side that is the device whose gate is VHP (its
 reference is lower), and its drain, X, falls first, within 0.2 ns, while Y stays near VDD
-until the late discharge pulls it down. The falling drain takes the gate with it through
+until the late discharge pulled it down (see the last section for the change). The falling drain takes the gate with it through
 the gate-drain capacitance, so VHP is pulled down; VHN's device is off and its drain, Y,
 stays up, so VHN is not. The held difference shrinks, and more so the more slices are
 steered, that is, the further the input is from mid-scale.
@@ -70,3 +70,15 @@ latches, does not see either part. The error follows the input and is the same f
 chopper state, so the trims cannot remove it; at ss it is 0.68 LSB at comparator 31. It
 stays open: the model is to carry it from the whole top's DC levels, and the fix is a
 reset that starts earlier in the track phase or releases less charge.
+
+## The late discharge on its own side
+
+The late discharge described above pulled the node on the other side of the fallen
+output. It now pulls the node under the fallen output, and the other node falls on the
+whole tail current once the fallen side's input devices have no drain voltage left (see
+the note on the tail bias at ff with high resistors). The node that stays up is now
+discharged through the input devices on its side, whose gate-drain capacitance couples
+its fall onto the held inputs, instead of through the late-discharge device. The kick row moved from 1.20, 1.36 and
+0.65 mV to 1.20, 1.50 and 0.65 mV at tt, ss and ff (runs R3 and R4 of the README), and
+the held input at the strobe from 373.0 to 373.5, 357.7 to 360.3 and 376.0 mV to 373.0
+to 373.5, 357.5 to 360.2 and 376.0 mV.

@@ -1,8 +1,9 @@
 # Mirror-image nets that were not equal after extraction
 
 The slice is mirrored about the first latch's axis, but every net that joins the two
-halves (GA1 and GB1, GA2 and GB2, SA and SB, OUTP and OUTN, DONEX and DONEY) needs a
-vertical climb, and a net and its mirror partner cannot climb at the same place. With
+halves (GA1 and GB1, GA2 and GB2, SA and SB, OUTP and OUTN, and DONEX and DONEY until
+the late discharge took its own side) needs a vertical climb, and a net and its mirror
+partner cannot climb at the same place. With
 the climbs side by side and each track cut at its own climb, the extracted partners
 differed by 0.1 to 0.8 fF: Magic counts side-wall capacitance out to 8 um, so a climb's
 neighbours, and the extra length of the track that reaches the farther climb, both

@@ -72,7 +72,7 @@ net's total, couplings included):
 | GA1, GA2, GB1, GB2 | 24.1 to 25.9 fF | 26.0 to 27.6 fF |
 
 X and Y grew with the longer trim units (see the note on the trim step of the drawn
-slice). The slice was then 102.0 um long; it is 109.0 um since the chopper got drivers of its own.
+slice). The slice was then 102.0 um long; it was 109.0 um once the chopper got drivers of its own, and is 106.0 um since DONEX and DONEY no longer cross the axis (see the note on the tail bias at ff with high resistors).
 
 ## Figures of the present slice
 
@@ -119,6 +119,7 @@ not simulate.
 
 - Power: the drawn slice is about 140 uW over the schematic. Bringing it near the budget
   needs PHA and PHB off met2 beside each other in the logic, shorter phase runs (the
-  logic sits 40 um from the first latch), and fewer fF on DONEX and DONEY.
+  logic sits 40 um from the first latch), and fewer fF on DONEX and DONEY (6.7 fF each
+  since they stay in their own halves).
 - The trim step at ss has 0.5% of margin.
 - The chopper settles in about 2 ns at ss, -40 C (see the note on the chopper at ss).
