@@ -166,6 +166,13 @@ planted stub caught by xy_wiring).
   failure on `signoff/pending`. Its converter rows repeated the figures of run R3, the
   planted stub was caught by decide_errors (9 to 10 wrong decisions at every corner),
   and at ff_1v62_85 the largest trim step was 9.22 mV, as in run X2.
+- C3: `.ci/run` on a clean clone of 10f00ce on 2026-12-21, 112 minutes (the converter's
+  rows 89 minutes, then its two planted faults 21 minutes), with the slice as drawn now:
+  `flash_slice` SIGNOFF PASS; `flash_cross` and `flash` SIGNOFF OPEN, every failure on
+  `signoff/pending` (trim_step_max 9.22 mV at ff_1v62_85; power 13.19 mW, held_error,
+  the rows of the parts not built yet, and uncrossed_pair_b). Its converter rows
+  repeated the figures of run R4, decide_errors met at ff_1v98_85_rchigh, and the
+  planted stub was caught by decide_errors (10 wrong decisions at every corner).
 
 ## Comparator slice layout
 
