@@ -95,8 +95,9 @@ xpn OUTN STB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * Once an output has passed its buffer's threshold, its own node is pulled to ground, and
 * the output, which regenerates down to that node, follows it: the pair current alone left
 * the outputs 0.3 to 0.9 V short of ground at ff, 1.98 V, 85 C with high resistors, where
-* the bias gives its least. The other node then takes the whole tail current and falls
-* within the phase too, as it did when the late discharge pulled it directly.
+* the bias gives its least. The other node then takes the whole tail current: after a
+* 3 mV decision both nodes were under 0.12 V at the strobe's fall at ss, 85 C and at that
+* crossing; for a slice steered by a full-scale input this was not looked at.
 * The strobe device stops it fighting the precharge while the outputs recover. Minimum
 * width: the decision is made, and the node only has to reach ground within the phase.
 xdx X DONEY DX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4

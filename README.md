@@ -136,8 +136,8 @@ strobe (23.8 mV at -375 mV), which the project's own row held_error shows and th
 with linear capacitors for the slices, cannot. At the crossing ff_1v98_85_rchigh the
 first latch's outputs stopped short of ground (run X3) until its late discharge was
 turned to its own side; the slice now decides at all nine crossings (run X5). There, at
-ff_1v62_85, the mid-code trip point of slice 31 is -2.01 mV against the plan's 1 mV
-budget of systematic offset, well inside the trim range. Not run on the slice as drawn
+ff_1v62_85, the mid-code trip point of slice 31 is -2.01 mV, well inside the trim range;
+the plan's 1 mV budget of systematic offset is set for j = 16, -0.53 mV there. Not run on the slice as drawn
 now: `make corners` (the 30-sample mismatch run at each corner), `make solver` (finding
 17 of the design review) and slice_trim at the crossings other than ff_1v62_85.
 
