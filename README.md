@@ -12,6 +12,10 @@ MOS-capacitor trim.
 
 The input is 0.8 V peak-to-peak differential at 1.0 V common mode, so 1 LSB is 25 mV.
 References are 1.2 V and 0.8 V from a source of at most 0.3% of the 688 ohm ladder.
+CLK is a 250 MHz clock of 50% duty cycle with 100 ps edges from 50 ohm, and VINP and
+VINN are each driven from 50 ohm. The figures below hold under these conditions. With
+CLK high for 45% of the period the decision row fails at ss, 1.62 V, 85 C, because the
+first latch uses most of the 2 ns high phase.
 
 ```
 VINP,VINN --> flash_th --VHP,VHN--+--> flash_slice x31 --DOUT[31:1]--> flash_logic --> CODE[4:0]
